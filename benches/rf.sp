@@ -1,0 +1,47 @@
+* rf  --  S-parameters from 0.1 to 20 GHz and noise figure across the band
+* ------------------------------------------------------------------------------
+* rf.sp  --  S-parameters, stability and noise figure of the LNA
+* ------------------------------------------------------------------------------
+.include ../circuit/lna.spice
+
+* supply, bond wire and ground lead
+Vsup   vsup   0      {vdd}
+Lbw    vsup   vbw    1n
+Rbw    vbw    vdd_a  0.5
+Lgnd   vss_a  vgnd   0.05n
+Rgnd   vgnd   0      0.1
+
+* enable, held high
+Ven    ven    0      {vdd}
+Ren    ven    en_a   1k
+
+* S-parameter copy
+Vport1 rfin_a   0  dc 0 ac 1 portnum=1 z0=50
+Vport2 rfout_a  0  dc 0 ac 0 portnum=2 z0=50
+Xsp    rfin_a  rfout_a  en_a  vdd_a  vss_a  lna
+
+* noise copy, own supply, noiseless source and load
+Vsup2  vsup2  0      {vdd}
+Lbw2   vsup2  vbw2   1n
+Rbw2   vbw2   vdd_b  0.5
+Lgnd2  vss_b  vgnd2  0.05n
+Rgnd2  vgnd2  0      0.1
+Ren2   ven    en_b   1k
+Vsrc   vs_b   0      dc 0 ac 1
+Rsrc   vs_b   rfin_b 50 noisy=0
+Rload  rfout_b 0     50 noisy=0
+Xnf    rfin_b  rfout_b  en_b  vdd_b  vss_b  lna
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+sp lin 797 0.1e9 20e9
+wrdata rf_sp.dat S_1_1 S_2_1 S_1_2 S_2_2
+
+noise v(rfout_b) Vsrc lin 21 5.725e9 5.925e9
+setplot noise1
+wrdata rf_noise.dat inoise_spectrum
+.endc
+.end

@@ -1,0 +1,329 @@
+# ------------------------------------------------------------------------------
+# measure.test  --  tests of the bench post scripts and their formulas
+# ------------------------------------------------------------------------------
+package require tcltest
+namespace import ::tcltest::*
+configure {*}$argv
+
+set here    [file dirname [file normalize [info script]]]
+set scripts [file join [file dirname $here] scripts]
+set cases   [file join $here cases]
+source [file join $scripts measure.tcl]
+
+set pi [expr {acos(-1.0)}]
+
+# ------------------------------------------------------------------------------
+# Helpers
+# ------------------------------------------------------------------------------
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance}
+}
+
+# Figures of a post script on one case, as a dict
+proc figures {script case} {
+    if {[catch {
+        exec [info nameofexecutable] [file join $::scripts $script] [file join $::cases $case]
+    } output]} {
+        error "$script failed on $case: $output"
+    }
+    set result [dict create]
+    foreach line [split [string trim $output] \n] {
+        if {![regexp {^(\w+) = (\S+)$} $line -> name value]} {
+            error "$script printed '$line'"
+        }
+        dict set result $name $value
+    }
+    return $result
+}
+
+# A refused input exits non-zero with a message and prints no figure
+proc refused {script arguments} {
+    set status [catch {
+        exec [info nameofexecutable] [file join $::scripts $script] {*}$arguments
+    } message options]
+    if {!$status} {
+        return "accepted: $message"
+    }
+    set code [lindex [dict get $options -errorcode] 0]
+    if {$code ne "CHILDSTATUS"} {
+        return "no exit status: $message"
+    }
+    if {[regexp -line {^\w+ = } $message]} {
+        return "figure printed: $message"
+    }
+    if {![regexp {^post_\w+: \S} $message]} {
+        return "no message: $message"
+    }
+    return refused
+}
+
+proc folder {name} {
+    file join $::cases $name
+}
+
+# Complex transfer of Rf into the series trap Lt, Ct
+proc trap {frequency capacitance} {
+    set omega [expr {2.0 * $::pi * $frequency}]
+    set reactance [expr {$omega * 5e-9 - 1.0 / ($omega * $capacitance)}]
+    expr {abs($reactance) / hypot(50.0, $reactance)}
+}
+
+# Expected two-tone figures of y = 4 x - 10 x^3 behind the trap, per product.
+# The tones are x = X cos, with X half the open-circuit amplitude.
+proc cubic_two_tone {pin capacitance} {
+    set x [expr {[measure::source_amplitude $pin] / 2.0}]
+    set fundamental [expr {4.0 * $x - 2.25 * 10.0 * $x ** 3}]
+    set product [expr {0.75 * 10.0 * $x ** 3}]
+    set result [dict create]
+    foreach {name f1 f3} {lower 5.775e9 5.675e9 upper 5.875e9 5.975e9} {
+        set h1 [expr {$capacitance == 0 ? 1.0 : [trap $f1 $capacitance]}]
+        set h3 [expr {$capacitance == 0 ? 1.0 : [trap $f3 $capacitance]}]
+        set p1 [measure::tone_dbm [expr {$fundamental * $h1}]]
+        set p3 [measure::tone_dbm [expr {$product * $h3}]]
+        dict set result $name [dict create p1 $p1 p3 $p3 iip3 [measure::iip3 $pin $p1 $p3]]
+    }
+    return $result
+}
+
+set kt0_50 [expr {4.0 * $measure::boltzmann * 290.0 * 50.0}]
+set soft {{0.5 0} {2.5 0} {0 0.1} {0 0.4}}
+set wide {{0.8 0} {1 0} {0.01 0} {0.8 0}}
+
+# ------------------------------------------------------------------------------
+# Formulas
+# ------------------------------------------------------------------------------
+test nf-1 {inoise of sqrt(4 k T0 50) gives F = 2} -body {
+    set inoise [expr {sqrt($kt0_50)}]
+    list [near [measure::noise_factor $inoise] 2.0 1e-12] \
+        [near [measure::noise_figure $inoise] 3.0103 1e-4]
+} -result {1 1}
+
+test nf-2 {noise factor is quadratic in inoise} -body {
+    list [near [measure::noise_factor 0.0] 1.0 1e-12] \
+        [near [measure::noise_factor [expr {2.0 * sqrt($kt0_50)}]] 5.0 1e-12]
+} -result {1 1}
+
+test k-1 {K and |D| of the soft matrix worked by hand} -body {
+    list [near [measure::rollett_k {*}$soft] 1.185 1e-9] \
+        [near [measure::cabs [measure::delta {*}$soft]] 0.05 1e-9]
+} -result {1 1}
+
+test k-2 {K and |D| of the wide matrix worked by hand} -body {
+    list [near [measure::rollett_k {*}$wide] 5.845 1e-9] \
+        [near [measure::cabs [measure::delta {*}$wide]] 0.63 1e-9]
+} -result {1 1}
+
+test k-3 {K is refused where S12 S21 is zero} -body {
+    measure::rollett_k {0.5 0} {2 0} {0 0} {0.5 0}
+} -returnCodes error -match glob -result {*undefined*}
+
+test power-1 {tone power into 50 ohm and the available source amplitude} -body {
+    list [near [measure::tone_dbm 1.0] 10.0 1e-9] \
+        [near [measure::source_amplitude 0.0] [expr {sqrt(0.4)}] 1e-12] \
+        [near [measure::tone_dbm [expr {[measure::source_amplitude -30.0] / 2.0}]] -30.0 1e-9]
+} -result {1 1 1}
+
+test iip3-1 {IIP3 is Pin plus half the distance of P1 over P3} -body {
+    measure::iip3 -35.0 -10.0 -80.0
+} -result 0.0
+
+test pass-1 {gain and noise pass at both limits and fail past either} -body {
+    list [measure::gain_nf_pass 11.0 4.0] [measure::gain_nf_pass 10.99 3.0] \
+        [measure::gain_nf_pass 12.0 4.01]
+} -result {1 0 0}
+
+test band-1 {band keeps both edges and nothing outside} -body {
+    measure::band {5.7e9 5.725e9 5.8e9 5.925e9 5.95e9} 5.725e9 5.925e9
+} -result {1 2 3}
+
+test band-2 {an empty band is refused} -body {
+    measure::band {2.4e9 2.5e9} 5.725e9 5.925e9 noise
+} -returnCodes error -result {noise has no point from 5.725e+09 to 5.925e+09 Hz}
+
+test nearest-1 {nearest point to 5.9 GHz} -body {
+    list [measure::nearest {5.875e9 5.89e9 5.925e9} 5.9e9] \
+        [measure::nearest {5.875e9 5.925e9 5.93e9} 5.9e9]
+} -result {1 0}
+
+test number-1 {only finite decimal numbers are read} -body {
+    set read {}
+    foreach text {-0.00000000e+00 2.5e+07 .5 0x10 nan Inf 1e400 1.5V {}} {
+        lappend read [expr {![catch {measure::number $text test}]}]
+    }
+    set read
+} -result {1 1 1 0 0 0 0 0 0}
+
+# ------------------------------------------------------------------------------
+# Waveforms
+# ------------------------------------------------------------------------------
+test mean-1 {mean is weighted by time, not by sample} -body {
+    measure::mean {0 90 91 100} {1 1 3 3} 0 100
+} -result 1.19
+
+test mean-2 {mean window may start and end between samples} -body {
+    near [measure::mean {0 90 91 100} {1 1 3 3} 45 95] 1.18 1e-12
+} -result 1
+
+test rising-1 {first rising edge, not the falling one} -body {
+    measure::rising {0 1 2 3} {1.2 0 0 1.2} 0.6
+} -result 2.5
+
+test rising-2 {a level never reached is refused} -body {
+    measure::rising {0 1 2} {0 0.2 0.1} 0.6
+} -returnCodes error -result {waveform never rises through 0.6}
+
+test settled-1 {entry into the band from below} -body {
+    near [measure::settled {0 400 410 500 1000} {0.1 0.1 8 8 8} 8.0 0.05 1000] 409.49367 1e-5
+} -result 1
+
+test settled-2 {entry into the band from an overshoot} -body {
+    measure::settled {0 100 110 1000} {0 12 8 8} 8.0 0.05 1000
+} -result 109.0
+
+test settled-3 {outside the band at the end} -body {
+    measure::settled {0 100 110 1000} {0 8 8 9} 8.0 0.05 1000
+} -result {}
+
+# EN rises from 100 to 101 ns and the current steps from 0.1 to 8 mA
+# between 400 and 410 ns, which enters the band at 409.494 ns.
+set step_times   {0 100e-9 101e-9 400e-9 410e-9 1000e-9 2000e-9}
+set step_enable  {0 0 1.2 1.2 1.2 1.2 1.2}
+set step_current {1e-4 1e-4 1e-4 1e-4 8e-3 8e-3 8e-3}
+
+test t_on-1 {working bias from EN at 50 %} -body {
+    set t [measure::t_on $step_times $step_enable $step_current 1.2 7.9e-3 1700 2000]
+    near $t [expr {409.49367 - 100.5}] 1e-4
+} -result 1
+
+test t_on-2 {dead bias gives the run length} -body {
+    measure::t_on $step_times $step_enable [lrepeat 7 1e-4] 1.2 7.9e-3 1700 2000
+} -result 2000
+
+test t_on-3 {final current must exceed half the design current} -body {
+    list [measure::t_on $step_times $step_enable $step_current 1.2 16e-3 1700 2000] \
+        [expr {[measure::t_on $step_times $step_enable $step_current 1.2 15.9e-3 1700 2000] < 1000}]
+} -result {2000 1}
+
+test t_on-4 {settling inside the averaging window gives the run length} -body {
+    set times   {0 100e-9 101e-9 1640e-9 1650e-9 2000e-9}
+    set enable  {0 0 1.2 1.2 1.2 1.2}
+    set current {1e-4 1e-4 1e-4 1e-4 8e-3 8e-3}
+    measure::t_on $times $enable $current 1.2 7.9e-3 1700 2000
+} -result 2000
+
+# ------------------------------------------------------------------------------
+# rf post script
+# ------------------------------------------------------------------------------
+test rf-1 {series 50 ohm two-port from ngspice} -body {
+    set got [figures post_rf.tcl rf_series]
+    list [near [dict get $got s21_min_db] [expr {20.0 * log10(2.0 / 3.0)}] 2e-3] \
+        [near [dict get $got s11_max_db] [expr {20.0 * log10(1.0 / 3.0)}] 2e-3] \
+        [near [dict get $got s22_max_db] [expr {20.0 * log10(1.0 / 3.0)}] 2e-3] \
+        [near [dict get $got nf_max_db] 3.0103 2e-3] \
+        [near [dict get $got nf_min_db] 3.0103 2e-3] \
+        [near [dict get $got k_min] 1.0 1e-3] \
+        [near [dict get $got delta_max] [expr {1.0 / 3.0}] 1e-3] \
+        [dict get $got gain_nf_pass]
+} -result {1 1 1 1 1 1 1 0}
+
+test rf-2 {band worst at the lower edge for S21 and S22, upper for S11 and NF} -body {
+    figures post_rf.tcl rf_worst_low
+} -result [dict create s21_min_db 11.200 s11_max_db -10.500 s22_max_db -9.500 \
+    nf_max_db 3.010 nf_min_db 1.761 k_min 1.185 delta_max 0.63 s21_db_f0 12.600 gain_nf_pass 1]
+
+test rf-3 {band worst at the opposite edges, K and |D| at the other sweep ends} -body {
+    figures post_rf.tcl rf_worst_high
+} -result [dict create s21_min_db 10.800 s11_max_db -10.200 s22_max_db -9.100 \
+    nf_max_db 3.010 nf_min_db 1.761 k_min 1.185 delta_max 0.63 s21_db_f0 11.900 gain_nf_pass 0]
+
+test rf-4 {run folder from SIGNOFF_DIR} -body {
+    set env(SIGNOFF_DIR) [folder rf_worst_low]
+    set output [exec [info nameofexecutable] [file join $scripts post_rf.tcl]]
+    unset env(SIGNOFF_DIR)
+    string equal $output [exec [info nameofexecutable] [file join $scripts post_rf.tcl] [folder rf_worst_low]]
+} -result 1
+
+test rf-5 {unusable inputs are refused} -body {
+    lmap name {rf_garbled rf_no_s22 rf_no_noise rf_off_band no_such_case} {
+        refused post_rf.tcl [list [folder $name]]
+    }
+} -result {refused refused refused refused refused}
+
+test rf-6 {no run folder at all is refused} -setup {
+    catch {unset env(SIGNOFF_DIR)}
+} -body {
+    refused post_rf.tcl {}
+} -result refused
+
+# ------------------------------------------------------------------------------
+# iip3 post script
+# ------------------------------------------------------------------------------
+test iip3-2 {cubic source without trap gives sqrt(4 a1 / (3 a3))} -body {
+    set got [figures post_iip3.tcl iip3_cubic]
+    set known [measure::dbm [expr {4.0 * 4.0 / (3.0 * 10.0) / 100.0}]]
+    set low [cubic_two_tone -35 0]
+    list [near [dict get $got iip3_dbm] $known 0.05] \
+        [near [dict get $got iip3_hi_dbm] $known 0.05] \
+        [near [dict get $got im3_slope] 3.0 0.01] \
+        [near [dict get $got p1_dbm] [dict get $low lower p1] 0.05] \
+        [near [dict get $got p3_dbm] [dict get $low lower p3] 0.1]
+} -result {1 1 1 1 1}
+
+test iip3-3 {trap below the band, upper product is the worse} -body {
+    set got [figures post_iip3.tcl iip3_trap_below]
+    set low [cubic_two_tone -35 0.1706e-12]
+    set high [cubic_two_tone -30 0.1706e-12]
+    list [expr {[dict get $low lower iip3] - [dict get $low upper iip3] > 1.0}] \
+        [near [dict get $got iip3_dbm] [dict get $low upper iip3] 0.05] \
+        [near [dict get $got iip3_hi_dbm] [dict get $high upper iip3] 0.05] \
+        [near [dict get $got p1_dbm] [dict get $low upper p1] 0.05] \
+        [near [dict get $got p3_dbm] [dict get $low upper p3] 0.1] \
+        [near [dict get $got im3_slope] 3.0 0.01]
+} -result {1 1 1 1 1 1}
+
+test iip3-4 {trap above the band, lower product is the worse} -body {
+    set got [figures post_iip3.tcl iip3_trap_above]
+    set low [cubic_two_tone -35 0.1318e-12]
+    set high [cubic_two_tone -30 0.1318e-12]
+    list [expr {[dict get $low upper iip3] - [dict get $low lower iip3] > 1.0}] \
+        [near [dict get $got iip3_dbm] [dict get $low lower iip3] 0.05] \
+        [near [dict get $got iip3_hi_dbm] [dict get $high lower iip3] 0.05] \
+        [near [dict get $got p1_dbm] [dict get $low lower p1] 0.05] \
+        [near [dict get $got p3_dbm] [dict get $low lower p3] 0.1] \
+        [near [dict get $got im3_slope] 3.0 0.01]
+} -result {1 1 1 1 1 1}
+
+test iip3-5 {default fourier grid and a single level are refused} -body {
+    lmap name {iip3_default_grid iip3_one_level no_such_case} {
+        refused post_iip3.tcl [list [folder $name]]
+    }
+} -result {refused refused refused}
+
+# ------------------------------------------------------------------------------
+# wake post script
+# ------------------------------------------------------------------------------
+test wake-1 {working bias from ngspice, t_on = 100 ln 20 ns} -body {
+    set got [figures post_wake.tcl wake_working]
+    list [near [dict get $got t_on_ns] [expr {100.0 * log(20.0)}] 1.0] \
+        [near [dict get $got i_final_ma] 7.9 0.01] \
+        [near [dict get $got power_mw] [expr {1.2 * 7.9}] 0.01] \
+        [near [dict get $got gain_db] [expr {20.0 * log10(4.0)}] 0.02]
+} -result {1 1 1 1}
+
+test wake-2 {dead bias from ngspice gives the run length} -body {
+    set got [figures post_wake.tcl wake_dead]
+    list [dict get $got t_on_ns] [near [dict get $got power_mw] 0.0024 1e-4]
+} -result {2000.00 1}
+
+test wake-3 {current that keeps rippling gives the run length} -body {
+    set got [figures post_wake.tcl wake_unsettled]
+    list [dict get $got t_on_ns] [expr {[dict get $got i_final_ma] > 7.9 / 2.0}]
+} -result {2000.00 1}
+
+test wake-4 {unusable inputs are refused} -body {
+    lmap name {wake_short_info wake_nan wake_no_tone no_such_case} {
+        refused post_wake.tcl [list [folder $name]]
+    }
+} -result {refused refused refused refused}
+
+cleanupTests
