@@ -11,7 +11,7 @@ SPICEINIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit
 LEAVES := lna_match lna_cascode lna_bias lna_tank
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all netlist table size test tcltest signoff clean
+.PHONY: all netlist table size plots test tcltest signoff clean
 
 all: netlist table
 
@@ -33,19 +33,25 @@ build/netlist/%.spice: circuit/%.sch circuit/%.sym circuit/ind_q10.sym circuit/i
 table: netlist
 	signoff sim signoff/lna.toml rf --corner tt --samples 0
 
+# datasheet plots, committed as PNG
+plots: table
+	gnuplot -e "run='build/signoff/lna.sim.rf/spec/rf/tt'" doc/plots/rf.gp
+
 # ------------------------------------------------------------------------------
 # fT of one M1 instance and the sizing that follows from it
 # ------------------------------------------------------------------------------
+# Extra gate load 80 fF: clamp 20, route 20 and M1's Cgd doubled by the cascode
+# node. Drain route 25 fF and RFOUT pad 60 fF as in circuit/lna.spice.
 size:
 	@mkdir -p build/ft
 	cp $(SPICEINIT) build/ft/.spiceinit
 	cd build/ft && ngspice -b ../../benches/ft.sp > ft.log
-	tclsh scripts/size_lna.tcl -ft_log build/ft/ft.log -n_m1 20 -ld_nh 1.8
+	tclsh scripts/size_lna.tcl -ft_log build/ft/ft.log -n_m1 20 -ld_nh 1.8 -cextra_ff 80 -cwire_ff 25 -cpad_ff 60
 
 # ------------------------------------------------------------------------------
 # tests and sign-off
 # ------------------------------------------------------------------------------
-test: tcltest signoff
+test: tcltest size signoff
 
 tcltest:
 	tclsh tests/all.tcl

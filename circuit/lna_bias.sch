@@ -89,13 +89,16 @@ N 900 -130 900 -170 {}
 N 900 -70 900 -30 {}
 C {lab_pin.sym} 900 -170 0 1 {name=l27 lab=VB}
 C {lab_pin.sym} 900 -30 0 1 {name=l28 lab=G}
-T {3.05 kohm rppd sets 40 uA
-at tt, +170 ppm/K} 280 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 300 200 0 0 {name=R1 w=2e-6 l=23.3e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {0.75 kohm rppd and 2.2 kohm rsil set 40 uA at tt
+rsil's +3100 ppm/K offsets the mobility at -40 C} 280 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 300 200 0 0 {name=R1 w=2e-6 l=5.7e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 N 300 170 300 130 {}
 N 300 230 300 270 {}
 C {lab_pin.sym} 300 130 0 1 {name=l29 lab=VR}
-C {lab_pin.sym} 300 270 0 1 {name=l30 lab=VSS}
+C {lab_pin.sym} 300 270 0 1 {name=l30 lab=VR2}
+C {sg13g2_pr/rsil.sym} 300 340 0 0 {name=R1B w=0.5e-6 l=170e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 300 310 0 1 {name=l30b lab=VR2}
+C {lab_pin.sym} 300 370 0 1 {name=l30c lab=VSS}
 T {arms START while EN is low
 minimum size} -20 450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=MP5 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}

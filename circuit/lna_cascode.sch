@@ -28,10 +28,16 @@ C {lab_pin.sym} 20 -170 0 0 {name=l7 lab=X}
 C {lab_pin.sym} 20 -200 0 0 {name=l8 lab=VSS}
 T {replica, 2 fingers of M1's 60: ratio 30} 460 -90 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 400 0 0 0 {name=MB l=0.13u w=4u ng=2 m=1 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
-C {lab_pin.sym} 420 -30 0 0 {name=l9 lab=VB}
+C {lab_pin.sym} 420 -30 0 0 {name=l9 lab=XB}
 C {lab_pin.sym} 380 0 0 0 {name=l10 lab=VB}
 C {lab_pin.sym} 420 30 0 0 {name=l11 lab=VSS}
 C {lab_pin.sym} 420 0 0 0 {name=l12 lab=VSS}
+T {replica cascode, holds MB's drain at node X's level} 460 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 400 100 0 0 {name=MBC l=0.13u w=4u ng=2 m=1 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
+C {lab_pin.sym} 420 70 0 0 {name=l23 lab=VB}
+C {lab_pin.sym} 380 100 0 0 {name=l24 lab=G2}
+C {lab_pin.sym} 420 130 0 0 {name=l25 lab=XB}
+C {lab_pin.sym} 420 100 0 0 {name=l26 lab=VSS}
 T {cascode gate feed, 2 kohm} 460 -290 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 400 -200 0 0 {name=RG2 w=0.5e-6 l=3.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 -230 0 0 {name=l13 lab=VDD}

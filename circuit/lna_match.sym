@@ -9,7 +9,7 @@ S {}
 E {}
 B 4 -60 -40 60 40 {}
 L 4 -80 -20 -60 -20 {}
-B 5 -82.5 -22.5 -77.5 -17.5 {name=RFIN dir=inout}
+B 5 -82.5 -22.5 -77.5 -17.5 {name=RFIN dir=in}
 T {RFIN} -55 -26 0 0 0.15 0.15 {}
 L 4 80 -20 60 -20 {}
 B 5 77.5 -22.5 82.5 -17.5 {name=G dir=inout}

@@ -16,11 +16,11 @@ C {ind_q10.sym} 0 -200 0 0 {name=Ld l=1.8n}
 C {lab_pin.sym} 0 -230 0 0 {name=l1 lab=VDD}
 C {lab_pin.sym} 0 -170 0 0 {name=l2 lab=D}
 T {tap: 50 ohm up to the tank's loss} 230 -225 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 200 -200 0 0 {name=C1 model=cap_cmim w=15.65e-6 l=15.65e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 -200 0 0 {name=C1 model=cap_cmim w=15.5e-6 l=15.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 200 -230 0 0 {name=l3 lab=D}
 C {lab_pin.sym} 200 -170 0 0 {name=l4 lab=RFOUT}
 T {lower tap, also the output DC return} 430 -225 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 400 -200 0 0 {name=C2 model=cap_cmim w=18.2e-6 l=18.2e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 400 -200 0 0 {name=C2 model=cap_cmim w=22.8e-6 l=22.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 400 -230 0 0 {name=l5 lab=RFOUT}
 C {lab_pin.sym} 400 -170 0 0 {name=l6 lab=TAP}
 T {5 ohm: damps C2 against the ground lead above the band} 630 -225 0 0 0.2 0.2 {}

@@ -29,8 +29,9 @@ namespace eval size_lna {
         ld_nh      1.0
         cextra_ff  40.0
         cwire_ff   30.0
+        cpad_ff    0.0
     }
-    variable may_be_zero {cextra_ff cwire_ff}
+    variable may_be_zero {cextra_ff cwire_ff cpad_ff}
 
     variable ft_names {vgs_v id_ma gm_ms cgg_ff ft_ghz rg_ohm cdd_ff}
 }
@@ -204,13 +205,22 @@ proc size_lna::size_tank {params omega0 count cdd} {
     }
 
     set tap [tap_capacitors $omega0 $rp $ceff $rload]
+
+    # the RFOUT pad is part of the lower tap
+    set cpad [expr {[dict get $params cpad_ff] * 1e-15}]
+    set c2cmim [expr {[dict get $tap c2] - $cpad}]
+    if {$c2cmim <= 0.0} {
+        error [format "the RFOUT pad (%.4g fF) is larger than C2 (%.4g fF)" \
+                   [expr {$cpad * 1e15}] [expr {[dict get $tap c2] * 1e15}]]
+    }
     dict create \
         ld     $ld \
         rp     $rp \
         ctank  $ctank \
         cdrain $cdrain \
         c1     [dict get $tap c1] \
-        c2     [dict get $tap c2]
+        c2     [dict get $tap c2] \
+        c2cmim $c2cmim
 }
 
 # ------------------------------------------------------------------------------
@@ -343,7 +353,8 @@ proc size_lna::size_all {params} {
         ctank_pf       [expr {[dict get $tank ctank] * 1e12}] \
         cdrain_pf      [expr {[dict get $tank cdrain] * 1e12}] \
         c1_pf          [expr {[dict get $tank c1] * 1e12}] \
-        c2_pf          [expr {[dict get $tank c2] * 1e12}]
+        c2_pf          [expr {[dict get $tank c2] * 1e12}] \
+        c2_cmim_pf     [expr {[dict get $tank c2cmim] * 1e12}]
 }
 
 proc size_lna::main {arguments} {

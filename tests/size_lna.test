@@ -251,6 +251,18 @@ test bad-option-value {an option without a value stops the script} {
     run_sizing -ft_log $typed -cwire_ff
 } {1 {size_lna: option -cwire_ff has no value}}
 
+test pad-c2 {the RFOUT pad is taken out of C2} -body {
+    set omega0 [expr {2.0 * acos(-1.0) * 5.825e9}]
+    set bare [size_lna::size_tank $size_lna::defaults $omega0 18 5.5e-15]
+    set padded [size_lna::size_tank [dict merge $size_lna::defaults {cpad_ff 60}] $omega0 18 5.5e-15]
+    list [expr {abs([dict get $bare c2cmim] - [dict get $bare c2]) < 1e-20}] \
+        [expr {abs([dict get $padded c2] - [dict get $padded c2cmim] - 60e-15) < 1e-19}]
+} -result {1 1}
+
+test bad-pad {a pad larger than C2 stops the script} -body {
+    run_sizing -ft_log $typed -cpad_ff 5000
+} -match glob -result {1 {size_lna: the RFOUT pad (5000 fF) is larger than C2 *}}
+
 test bad-count {a count that is not whole stops the script} {
     run_sizing -ft_log $typed -n_m1 18.5
 } {1 {size_lna: n_m1 must be a positive whole count: "18.5"}}
