@@ -14,7 +14,7 @@ C {iopin.sym} -200 -180 0 0 {name=p4 lab=VB}
 C {iopin.sym} -200 -140 0 0 {name=p5 lab=VDD}
 C {iopin.sym} -200 -100 0 0 {name=p6 lab=VSS}
 T {input device} 60 -90 0 0 0.2 0.2 {}
-T {20 x 3 x 2 um: Cgs near 0.2 pF, 7.5 mA, R_g = 40 ohm / 20} 60 -70 0 0 0.2 0.2 {}
+T {20 x 3 x 2 um: 0.18 pF, 7.5 mA, R_g 63 ohm / 20} 60 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 0 0 0 0 {name=M1[19:0] l=0.13u w=6u ng=3 m=1 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=X}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=G}

@@ -19,7 +19,7 @@ T {tap: 50 ohm up to the tank's loss} 230 -225 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 200 -200 0 0 {name=C1 model=cap_cmim w=15.5e-6 l=15.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 200 -230 0 0 {name=l3 lab=D}
 C {lab_pin.sym} 200 -170 0 0 {name=l4 lab=RFOUT}
-T {lower tap, also the output DC return} 430 -225 0 0 0.2 0.2 {}
+T {lower tap, 50 ohm side of the transform} 430 -225 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 400 -200 0 0 {name=C2 model=cap_cmim w=22.8e-6 l=22.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 400 -230 0 0 {name=l5 lab=RFOUT}
 C {lab_pin.sym} 400 -170 0 0 {name=l6 lab=TAP}
