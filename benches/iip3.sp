@@ -8,7 +8,7 @@
 .param pin_dbm = -35
 .param amp     = {sqrt(8*50*1e-3*pwr(10, pin_dbm/10))}
 
-* supply, bond wire and ground lead
+* supply, bond wire and ground return
 Vsup   vsup   0      {vdd}
 Lbw    vsup   vbw    1n
 Rbw    vbw    vdd_a  0.5

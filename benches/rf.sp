@@ -4,7 +4,7 @@
 * ------------------------------------------------------------------------------
 .include ../circuit/lna.spice
 
-* supply, bond wire and ground lead
+* supply, bond wire and ground return
 Vsup   vsup   0      {vdd}
 Lbw    vsup   vbw    1n
 Rbw    vbw    vdd_a  0.5

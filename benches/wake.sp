@@ -11,7 +11,7 @@
 .param pin_dbm = -30
 .param amp     = {sqrt(8*50*1e-3*pwr(10, pin_dbm/10))}
 
-* supply ramps in 10 ns, through bond wire and ground lead
+* supply ramps in 10 ns, through bond wire and ground return
 Vsup   vsup   0      pwl(0 0 10n {vdd})
 Lbw    vsup   vbw    1n
 Rbw    vbw    vdd_a  0.5

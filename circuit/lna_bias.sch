@@ -89,7 +89,7 @@ N 900 -130 900 -170 {}
 N 900 -70 900 -30 {}
 C {lab_pin.sym} 900 -170 0 1 {name=l27 lab=VB}
 C {lab_pin.sym} 900 -30 0 1 {name=l28 lab=G}
-T {0.75 kohm rppd and 2.2 kohm rsil set 40 uA at tt
+T {0.75 kohm rppd and 2.3 kohm rsil set 40 uA at tt
 rsil's +3100 ppm/K offsets the mobility at -40 C} 280 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 300 200 0 0 {name=R1 w=2e-6 l=5.7e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 N 300 170 300 130 {}

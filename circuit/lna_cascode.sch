@@ -51,7 +51,7 @@ C {sg13g2_pr/cap_cmim.sym} 600 0 0 0 {name=CDEC[1:0] model=cap_cmim w=57.7e-6 l=
 C {lab_pin.sym} 600 -30 0 0 {name=l17 lab=VDD}
 C {lab_pin.sym} 600 30 0 0 {name=l18 lab=VSS}
 T {snubber, 2 x 5 pF in series with 5 ohm} 860 -90 0 0 0.2 0.2 {}
-T {damps the 1 nH supply lead against the decoupling near 1.1 GHz} 860 -70 0 0 0.2 0.2 {}
+T {damps the 1 nH supply bond wire against the decoupling near 1.1 GHz} 860 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 800 0 0 0 {name=CSNB[1:0] model=cap_cmim w=57.7e-6 l=57.7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 800 -30 0 0 {name=l19 lab=VDD}
 C {lab_pin.sym} 800 30 0 0 {name=l20 lab=SNB}

@@ -23,7 +23,7 @@ T {lower tap, 50 ohm side of the transform} 430 -225 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 400 -200 0 0 {name=C2 model=cap_cmim w=22.8e-6 l=22.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 400 -230 0 0 {name=l5 lab=RFOUT}
 C {lab_pin.sym} 400 -170 0 0 {name=l6 lab=TAP}
-T {5 ohm: damps C2 against the ground lead above the band} 630 -225 0 0 0.2 0.2 {}
+T {5 ohm: damps C2 against the ground return above the band} 630 -225 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 600 -200 0 0 {name=RC2 w=4e-6 l=1.8e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 -230 0 0 {name=l7 lab=TAP}
 C {lab_pin.sym} 600 -170 0 0 {name=l8 lab=VSS}

@@ -56,11 +56,12 @@ The pins of the top cell ``lna`` are listed below.
 
 The benches feed VDD through 1 nH and 0.5 ohm of bond wire and return VSS to
 the board's ground through 0.05 nH and 0.1 ohm, with both RF ports referred to
-the board's ground. The VSS lead is common to the input and the output loop,
-and it sets the stability of the amplifier. A lead of 0.05 nH needs the
+the board's ground. The VSS return is common to the input and the output loop,
+and it sets the stability of the amplifier. A return of 0.05 nH needs the
 exposed paddle with several down-bonds or flip-chip bumps. With 0.1 nH, K at
-tt falls to about 1.05, and with 0.2 nH the amplifier is potentially unstable
-near 11 GHz (the note on the ground lead in doc/notes). The inductors Lg, Ls
+tt falls to 1.09, and with 0.2 nH to 0.29 near 1.2 GHz, so the amplifier is
+then potentially unstable (rf bench at tt with the return changed by hand; see
+the note on the ground return in doc/notes). The inductors Lg, Ls
 and Ld are outside the core and are modelled with Q = 10 at 5.825 GHz.
 
 4. Performance at typical
@@ -69,7 +70,53 @@ and Ld are outside the core and are modelled with Q = 10 at 5.825 GHz.
 The next table gives the figures at tt (1.2 V, 27 C) with the limits of the
 specification. The runs are named in README.md.
 
-TABLE_TT
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt value
+     - Limit
+     - Source
+   * - S21, least from 5.725 to 5.925 GHz
+     - 14.80 dB
+     - at least 11 dB
+     - schematic, rf bench
+   * - S11, largest in band
+     - -16.59 dB
+     - at most -8 dB (stretch -10 dB)
+     - schematic, rf bench
+   * - S22, largest in band
+     - -12.73 dB
+     - none
+     - schematic, rf bench
+   * - Noise figure, largest in band
+     - 1.80 dB
+     - at most 4.0 dB (stretch 3 dB)
+     - schematic, rf bench (.noise)
+   * - Rollett K, least from 0.1 to 20 GHz
+     - 1.48
+     - above 1
+     - schematic, rf bench
+   * - abs(delta), largest from 0.1 to 20 GHz
+     - 0.996
+     - below 1
+     - schematic, rf bench
+   * - IIP3, tones at 5.775 and 5.875 GHz
+     - -5.45 dBm (IM3 slope 3.3)
+     - at least -10 dBm
+     - schematic, iip3 bench
+   * - Transient gain of a -30 dBm tone
+     - 14.72 dB
+     - at least 11 dB
+     - schematic, wake bench
+   * - EN at 50 % to supply current settled within 5 %
+     - 266.7 ns
+     - at most 1000 ns
+     - schematic, wake bench
+   * - Supply power, enabled
+     - 8.99 mW (7.49 mA)
+     - at most 14 mW
+     - schematic, wake bench
 
 The S-parameters and the noise figure at tt are plotted below.
 
@@ -85,7 +132,74 @@ The corners are tt (1.2 V, 27 C), ss_hot (ss, 1.08 V, 85 C), ss_cold (ss,
 at wcs for the slow corners and bcs for the fast one. The table below is from
 one run of ``signoff run signoff/lna.toml``.
 
-TABLE_CORNERS
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - Limit
+   * - S21, least in band (dB)
+     - 14.801
+     - 12.858
+     - 13.897
+     - 15.962
+     - at least 11
+   * - NF, largest in band (dB)
+     - 1.804
+     - 2.314
+     - 1.538
+     - 1.358
+     - at most 4.0
+   * - S11, largest in band (dB)
+     - -16.589
+     - -20.315
+     - -20.095
+     - -13.457
+     - at most -8
+   * - Rollett K, least
+     - 1.478
+     - 1.69
+     - 1.602
+     - 1.341
+     - above 1
+   * - abs(delta), largest
+     - 0.9958
+     - 0.996
+     - 0.997
+     - 0.9955
+     - below 1
+   * - IIP3 (dBm)
+     - -5.445
+     - -4.862
+     - not run
+     - not run
+     - at least -10
+   * - transient gain (dB)
+     - 14.724
+     - 12.825
+     - 13.859
+     - 15.94
+     - at least 11
+   * - EN to settled current (ns)
+     - 266.69
+     - 319.51
+     - 440.63
+     - 210.96
+     - at most 1000
+   * - supply power at 1.2 V, 27 C (mW)
+     - 8.991
+     - 7.317
+     - 7.317
+     - 11.27
+     - at most 14
+
+The power row is taken at 1.2 V and 27 C with each corner's process, so the
+two slow columns show the same run. IIP3 is specified at tt and ss_hot only. In the 30-sample mismatch run at
+ss_hot, all 30 samples met the S21 and NF rows (the row asks for 28). The
+model row is not measured, because the model is not built.
 
 6. Changes from the 180 nm design
 =================================

@@ -51,8 +51,10 @@ test or run that covers it now.
      - An rhigh reference resistor moves the bias current by a factor of 1.7
        over process and temperature.
      - serious
-     - The beta multiplier's resistor is rppd (3.05 kohm); rhigh feeds the gate
-       only.
+     - The beta multiplier's resistor is 0.75 kohm of rppd in series with
+       2.3 kohm of rsil (+3100 ppm/K), which offsets the mobility's rise at
+       -40 C; rhigh feeds the gate only. Power at ff, 1.2 V, 27 C is
+       11.27 mW.
      - power row at every process and function row at every corner (wake
        bench).
    * - DR5
@@ -108,15 +110,15 @@ shortest simulation that shows it.
      - Covered by
    * - SR1
      - The benches tied VSS to ideal ground, so no bench contained the ground
-       lead that is common to the input and the output. The rf bench with a
-       0.2 nH VSS lead gave K = -0.63 near 11.9 GHz and moved the input
+       return that is common to the input and the output. The rf bench with a
+       0.2 nH VSS return gave K = -0.63 near 11.9 GHz and moved the input
        resonance to 5.1 GHz (schematic, tt).
      - serious
-     - The largest VSS lead is specified as 0.05 nH and 0.1 ohm, and every
-       bench returns both RF ports to the ground outside that lead. With it,
+     - The largest VSS return is specified as 0.05 nH and 0.1 ohm, and every
+       bench returns both RF ports to the ground outside that return. With it,
        C2 alone let the output go negative near 10 GHz (K = 0.05), so C2
-       returns through a 5 ohm rsil, and the 1 nH supply lead is damped by a
-       10 pF snubber with 5 ohm. The match was sized again with the lead.
+       returns through a 5 ohm rsil, and the 1 nH supply bond wire is damped by a
+       10 pF snubber with 5 ohm. The match was sized again with the return.
      - rows s11 and k on the rf bench at every corner.
    * - SR2
      - At 0 dBm with EN high and VDD at 1.32 V, M2's drain swings above its

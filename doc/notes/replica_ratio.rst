@@ -18,6 +18,11 @@ Cause
    beta multiplier.
 
 Fix
-   None in this release. S21 stays at 13.8 dB or more at every corner, against
-   the 11 dB limit. A cascode on the replica, or a larger mirror leg, would
-   bring the current to 7.5 mA when the gain budget needs it.
+   A replica cascode MBC, a copy of two fingers of M2 with its gate on G2,
+   holds the replica's drain at node X's level, which brings M1 to its ratio
+   of 30 (7.49 mA from the supply at tt, bias included). Part of the reference resistor is rsil (+3100 ppm/K), which offsets the
+   mobility's rise at -40 C. M1 then carries about 76 % of its tt current at
+   ss_cold instead of 57 % (bias block operating point, schematic), and the
+   wake bench at ss_cold settles at 5.29 mA in 441 ns. Before the fix the
+   wake bench at ss_cold settled at 3.75 mA, below half of the 7.9 mA design
+   current, so t_on was printed as the run length and the startup row failed.

@@ -45,10 +45,14 @@ corner table is printed by `signoff run signoff/lna.toml`.
 | NF, largest in band           | 1.80 dB    | at most 4.0 dB   | same run                                               |
 | Rollett K, 0.1 to 20 GHz      | 1.48       | above 1          | same run                                               |
 | \|delta\|, 0.1 to 20 GHz      | 0.996      | below 1          | same run                                               |
-| IIP3                          | IIP3_TT    | at least -10 dBm | `signoff sim signoff/lna.toml iip3 --corner tt --samples 0` |
-| Transient gain at 5.825 GHz   | GAIN_TT    | at least 11 dB   | `signoff sim signoff/lna.toml wake --samples 0`        |
-| Enable to settled current     | TON_TT     | at most 1000 ns  | same run                                               |
-| Supply power                  | POWER_TT   | at most 14 mW    | same run                                               |
+| IIP3, 5.775 and 5.875 GHz     | -5.45 dBm  | at least -10 dBm | `signoff sim signoff/lna.toml iip3 --samples 0`        |
+| Transient gain at 5.825 GHz   | 14.72 dB   | at least 11 dB   | `signoff sim signoff/lna.toml wake --samples 0`        |
+| Enable to settled current     | 266.7 ns   | at most 1000 ns  | same run                                               |
+| Supply power                  | 8.99 mW    | at most 14 mW    | same run                                               |
+
+Every bench feeds VDD through 1 nH and 0.5 ohm and returns VSS to the board's
+ground through 0.05 nH and 0.1 ohm, the largest VSS return for which the
+amplifier stays stable (section 3 of the datasheet).
 
 Rows still open (the real-number model, the drawn core, the stress bench) are
 listed with their reasons in `signoff/pending`, which CI prints. The datasheet
