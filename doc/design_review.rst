@@ -112,7 +112,7 @@ shortest simulation that shows it.
      - The benches tied VSS to ideal ground, so no bench contained the ground
        return that is common to the input and the output. The rf bench with a
        0.2 nH VSS return gave K = -0.63 near 11.9 GHz and moved the input
-       resonance to 5.1 GHz (schematic, tt).
+       resonance to 5.1 GHz (an earlier cut of the schematic, tt).
      - serious
      - The largest VSS return is specified as 0.05 nH and 0.1 ohm, and every
        bench returns both RF ports to the ground outside that return. With it,

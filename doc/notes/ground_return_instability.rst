@@ -3,25 +3,26 @@
 .. ----------------------------------------------------------------------------
 
 Instability through the shared VSS return
-=======================================
+=========================================
 
 Seen
-   The rf bench at tt, once VSS was fed through an inductance to the bench ground with
-   both RF ports returned outside it, gave K = -0.63 at 11.9 GHz with 0.2 nH,
-   0.64 at 9.75 GHz with 0.05 nH and 1.55 only at 0.01 nH (schematic, runs in
-   the rf bench with the return changed by hand). |S22| rose above 1 between 8
-   and 12 GHz.
+   The rf bench at tt, once VSS was fed through an inductance to the bench
+   ground with both RF ports returned outside it, gave K = -0.63 at 11.9 GHz
+   with 0.2 nH, 0.05 at 10.25 GHz with 0.05 nH, 0.65 near 10 GHz with
+   0.03 nH and 1.55 only at 0.01 nH. These were runs of an earlier cut of the
+   schematic, with a current source standing in for the bias, and the return
+   changed by hand. |S22| rose above 1 between 8 and 12 GHz.
 
 Cause
-   The load current returns through the inductance that also closes the input loop,
-   so the return's voltage reaches M1's gate-source voltage. Above the band the
-   tank is capacitive and the output port sees a negative resistance. C2 to
-   VSS is a nearly lossless path at those frequencies.
+   The load current returns through the inductance that also closes the input
+   loop, so the return's voltage reaches M1's gate-source voltage. Above the
+   band the tank is capacitive and the output port sees a negative resistance.
+   C2 to VSS is a nearly lossless path at those frequencies.
 
 Fix
-   C2 returns through a 5 ohm rsil, which costs about 1 dB of S21 and gives
-   the output a loss above the band. The supply bond wire needed a snubber as well
+   C2 returns through a 5 ohm rsil, which costs about 1 dB of S21 and gives the
+   output a loss above the band. The supply bond wire needed a snubber as well
    (supply_resonance.rst). The largest VSS return is specified as 0.05 nH and
-   0.1 ohm, and every bench contains it. On the final schematic K at tt is
-   1.48 with that return, 1.09 with 0.1 nH and 0.29 (at 1.18 GHz) with 0.2 nH,
-   from the rf bench with the return changed by hand.
+   0.1 ohm, and every bench contains it. On the final schematic K at tt is 1.48
+   with that return, 1.09 with 0.1 nH and 0.29 (at 1.18 GHz) with 0.2 nH, from
+   the rf bench with the return changed by hand.

@@ -7,7 +7,8 @@ Supply bond wire resonance near 1.1 GHz
 
 Seen
    With the output damped, K fell to 0.68 at 1.12 GHz on the rf bench at tt
-   (schematic, 0.05 nH VSS return).
+   (an earlier cut of the schematic with a
+   current source standing in for the bias, 0.05 nH VSS return).
 
 Cause
    The 1 nH, 0.5 ohm supply bond wire resonates with 20 pF of on-chip decoupling
