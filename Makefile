@@ -49,17 +49,161 @@ size:
 	tclsh scripts/size_lna.tcl -ft_log build/ft/ft.log -n_m1 20 -ld_nh 1.8 -cextra_ff 80 -cwire_ff 25 -cpad_ff 60
 
 # ------------------------------------------------------------------------------
+# bias layout
+# ------------------------------------------------------------------------------
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+.PHONY: layout layout_rules layout_plots
+
+layout: build/layout/lna_bias.gds
+
+# Magic runs in a folder of its own, because writeall drops every generated
+# cell into the working folder, and it exits 0 after a script error.
+build/layout/lna_bias.gds: layout/lna_bias.tcl layout/resistor_layers.py
+	rm -rf build/layout/lna_bias build/layout/lna_bias_magic.gds build/layout/lna_bias.resistors $@
+	mkdir -p build/layout/lna_bias
+	cd build/layout/lna_bias && magic -dnull -noconsole -rcfile $(MAGICRC) \
+	    $(CURDIR)/layout/lna_bias.tcl > magic.log 2>&1 < /dev/null
+	@grep -q "^lna_bias.tcl: done" build/layout/lna_bias/magic.log || \
+	    { grep -n "Error" build/layout/lna_bias/magic.log; echo "magic failed, see build/layout/lna_bias/magic.log"; exit 1; }
+	klayout -b -r layout/resistor_layers.py -rd source=build/layout/lna_bias_magic.gds \
+	    -rd boxes=build/layout/lna_bias.resistors -rd target=$@
+
+# LU.b and the wide-line spacing rules, measured by the project's own script
+layout_rules: build/layout/lna_bias.gds build/layout/lna_cascode.gds
+	tclsh scripts/layout_rules.tcl build/layout/lna_bias.gds build/layout/lna_cascode.gds
+
+layout_plots: doc/plots/layout_lna_bias.png
+
+doc/plots/layout_lna_bias.png: build/layout/lna_bias.gds layout/plot_layout.py
+	$(PYTHON_EXE) layout/plot_layout.py build/layout/lna_bias.gds $@
+
+# ------------------------------------------------------------------------------
+# cascode core layout and its merged extraction
+# ------------------------------------------------------------------------------
+.PHONY: ft_extracted
+
+layout: build/layout/lna_cascode.gds
+
+build/layout/lna_cascode.gds: layout/lna_cascode.tcl layout/resistor_layers.py
+	rm -rf build/layout/lna_cascode build/layout/lna_cascode_magic.gds build/layout/lna_cascode.resistors $@
+	mkdir -p build/layout/lna_cascode
+	cd build/layout/lna_cascode && magic -dnull -noconsole -rcfile $(MAGICRC) \
+	    $(CURDIR)/layout/lna_cascode.tcl > magic.log 2>&1 < /dev/null
+	@grep -q "^lna_cascode.tcl: done" build/layout/lna_cascode/magic.log || \
+	    { grep -n "Error" build/layout/lna_cascode/magic.log; echo "magic failed, see build/layout/lna_cascode/magic.log"; exit 1; }
+	klayout -b -r layout/resistor_layers.py -rd source=build/layout/lna_cascode_magic.gds \
+	    -rd boxes=build/layout/lna_cascode.resistors -rd target=$@
+
+# Magic's flat extraction goes to a folder of its own: once the configuration
+# names its own netlist, signoff extract writes that one to build/extracted.
+build/extracted/magic/lna_cascode.spice: build/layout/lna_cascode.gds build/netlist/lna_cascode.spice
+	signoff extract signoff/lna_cascode.toml -D merged= --to build/extracted/magic
+
+build/extracted/lna_cascode_merged.spice: build/extracted/magic/lna_cascode.spice \
+        build/netlist/lna_cascode.spice scripts/merge_fingers.tcl
+	tclsh scripts/merge_fingers.tcl build/extracted/magic/lna_cascode.spice \
+	    build/netlist/lna_cascode.spice $@
+
+layout_plots: doc/plots/layout_lna_cascode.png
+
+doc/plots/layout_lna_cascode.png: build/layout/lna_cascode.gds layout/plot_layout.py
+	$(PYTHON_EXE) layout/plot_layout.py build/layout/lna_cascode.gds $@
+
+# Gate resistance and fT of the M1 array from the schematic, the merged and
+# Magic's finger-by-finger netlist (not run in CI)
+FT_DIR := build/ft_extracted
+GROUP := tclsh scripts/device_group.tcl
+
+ft_extracted: build/extracted/lna_cascode_merged.spice
+	@mkdir -p $(FT_DIR)
+	cp $(SPICEINIT) $(FT_DIR)/.spiceinit
+	$(GROUP) build/netlist/lna_cascode.spice m1_schematic X G S VSS > $(FT_DIR)/m1_arrays.spice
+	$(GROUP) build/netlist/lna_cascode.spice m1_schematic_bare X G S VSS -pre_layout 0 >> $(FT_DIR)/m1_arrays.spice
+	$(GROUP) build/extracted/lna_cascode_merged.spice m1_merged X G S VSS >> $(FT_DIR)/m1_arrays.spice
+	$(GROUP) build/extracted/magic/lna_cascode.spice m1_fingers X G S VSS >> $(FT_DIR)/m1_arrays.spice
+	$(GROUP) build/extracted/lna_cascode_merged.spice m1_merged_wired X G S VSS -wiring >> $(FT_DIR)/m1_arrays.spice
+	$(GROUP) build/extracted/magic/lna_cascode.spice m1_fingers_wired X G S VSS -wiring >> $(FT_DIR)/m1_arrays.spice
+	cd $(FT_DIR) && ngspice -b ../../benches/ft_extracted.sp > ft_extracted.log
+	@grep -q '^fingers_wired ' $(FT_DIR)/ft_extracted.log || { echo "no table in $(FT_DIR)/ft_extracted.log"; exit 1; }
+	@sed -n '/^vgs_v = /,/^fingers_wired /p' $(FT_DIR)/ft_extracted.log
+
+# ------------------------------------------------------------------------------
+# headroom and crossings (not run in CI)
+# ------------------------------------------------------------------------------
+.PHONY: headroom crossings
+
+CROSSINGS     := benches/crossings.toml
+CORNERS       := tt ss_hot ss_cold ff_cold
+CROSS_CORNERS := ff_hot_low ss_cold_high ss_cold_bcs ff_cold_wcs
+
+# VDS above VDSAT of M1, M2, MB, MBC and MP3 on the schematic. signoff sim
+# empties a bench's folder on every run, so the corners run one after another.
+headroom: netlist
+	@mkdir -p build/headroom
+	for corner in $(CORNERS) $(CROSS_CORNERS); do \
+	    signoff sim $(CROSSINGS) headroom --corner $$corner --schematic --samples 0 || exit 1; \
+	done > build/headroom/headroom.log
+	tclsh scripts/headroom_table.tcl build/headroom/headroom.log > build/headroom/table.txt
+	cat build/headroom/table.txt
+
+# each block's shortest bench once at every crossing
+crossings: netlist layout build/extracted/lna_cascode_merged.spice
+	@mkdir -p build/crossings
+	for corner in $(CROSS_CORNERS); do \
+	    for bench in rf cascode bias; do \
+	        signoff sim $(CROSSINGS) $$bench --corner $$corner --samples 0; \
+	    done; \
+	done > build/crossings/crossings.log 2>&1 || true
+	grep -E '^(rf|cascode|bias) [a-z_]+:|^row ' build/crossings/crossings.log | tee build/crossings/summary.txt
+	@test $$(grep -cE '^(rf|cascode|bias) [a-z_]+:' build/crossings/summary.txt) -eq 12 || \
+	    { echo "build/crossings/summary.txt: expected 12 bench lines"; exit 1; }
+
+# ------------------------------------------------------------------------------
 # tests and sign-off
 # ------------------------------------------------------------------------------
-test: tcltest size signoff
+test: tcltest size layout_rules signoff
 
 tcltest:
 	tclsh tests/all.tcl
 
-signoff: netlist
+# every configuration in signoff/, the drawn blocks first
+signoff: netlist layout build/extracted/lna_cascode_merged.spice
 	@echo "open items (signoff/pending):"
 	@sed 's/^/  /' signoff/pending
+	signoff run signoff/lna_cascode.toml
+	signoff run signoff/lna_bias.toml
 	signoff run signoff/lna.toml
 
 clean:
 	rm -rf build
+
+# ------------------------------------------------------------------------------
+# stability sweep and inductor Q plot (not run in CI)
+# ------------------------------------------------------------------------------
+.PHONY: stability_sweep ind_q10_plot
+
+RETURNS := 0.05n 0.1n 0.2n 0.3n
+BONDS   := 0.5n 1n 2n
+
+# Least K of the rf bench for every VSS return and VDD bond wire, one run at
+# a time. signoff sim exits 1 where a row misses, which the large returns must
+# show, so the table is checked by its row count instead.
+stability_sweep: netlist
+	@mkdir -p build/stability
+	for corner in tt ff_cold; do for bond in $(BONDS); do for return in $(RETURNS); do \
+	    signoff sim signoff/lna.toml rf --corner $$corner --samples 0 --schematic \
+	        --at l_return=$$return --at l_bond=$$bond | sed -n 1p; \
+	done; done; done > build/stability/rf.log
+	@{ printf '%-8s %-8s %-8s %s\n' corner l_bond l_return k_min; \
+	  sed -n 's/^rf \([a-z_]*\) l_bond=\([0-9.]*n\) l_return=\([0-9.]*n\):.* k_min=\([-0-9.e]*\),.*/\1 \2 \3 \4/p' \
+	      build/stability/rf.log | awk '{ printf "%-8s %-8s %-8s %s\n", $$1, $$2, $$3, $$4 }'; \
+	} > build/stability/k_min.txt
+	@test $$(wc -l < build/stability/k_min.txt) -eq 25 || { echo "build/stability/k_min.txt: expected 24 rows"; exit 1; }
+	cat build/stability/k_min.txt
+
+# Q of ind_q10 from 0.1 to 20 GHz, committed as PNG
+ind_q10_plot:
+	@mkdir -p build/ind_q10
+	cd build/ind_q10 && ngspice -b ../../benches/ind_q10_q.sp > ind_q10_q.log
+	gnuplot -e "data='build/ind_q10/ind_q10_q.dat'" doc/plots/ind_q10_q.gp

@@ -4,11 +4,15 @@
 * ------------------------------------------------------------------------------
 .include ../circuit/lna.spice
 
+* bond wire and ground return, swept by the stability target
+.param l_bond   = 1n
+.param l_return = 0.1n
+
 * supply, bond wire and ground return
 Vsup   vsup   0      {vdd}
-Lbw    vsup   vbw    1n
+Lbw    vsup   vbw    {l_bond}
 Rbw    vbw    vdd_a  0.5
-Lgnd   vss_a  vgnd   0.05n
+Lgnd   vss_a  vgnd   {l_return}
 Rgnd   vgnd   0      0.1
 
 * enable, held high
@@ -22,9 +26,9 @@ Xsp    rfin_a  rfout_a  en_a  vdd_a  vss_a  lna
 
 * noise copy, own supply, noiseless source and load
 Vsup2  vsup2  0      {vdd}
-Lbw2   vsup2  vbw2   1n
+Lbw2   vsup2  vbw2   {l_bond}
 Rbw2   vbw2   vdd_b  0.5
-Lgnd2  vss_b  vgnd2  0.05n
+Lgnd2  vss_b  vgnd2  {l_return}
 Rgnd2  vgnd2  0      0.1
 Ren2   ven    en_b   1k
 Vsrc   vs_b   0      dc 0 ac 1

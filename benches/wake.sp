@@ -5,17 +5,25 @@
 .include ../circuit/lna.spice
 
 * timing of the run, ns
-.param t_en   = 200
-.param t_tone = 1800
-.param t_stop = 2000
-.param pin_dbm = -30
-.param amp     = {sqrt(8*50*1e-3*pwr(10, pin_dbm/10))}
+.param t_en      = 200
+.param t_tone    = 1950
+.param t_stop    = 2000
+.param pin_dbm   = -30
+.param design_ma = 7.9
+.param amp       = {sqrt(8*50*1e-3*pwr(10, pin_dbm/10))}
+
+* the post script reads the same values
+.csparam info_pin_dbm   = {pin_dbm}
+.csparam info_design_ma = {design_ma}
+.csparam info_t_tone    = {t_tone}
+.csparam info_t_stop    = {t_stop}
+.csparam stop_time      = {t_stop*1n}
 
 * supply ramps in 10 ns, through bond wire and ground return
 Vsup   vsup   0      pwl(0 0 10n {vdd})
 Lbw    vsup   vbw    1n
 Rbw    vbw    vdd_a  0.5
-Lgnd   vss_a  vgnd   0.05n
+Lgnd   vss_a  vgnd   0.1n
 Rgnd   vgnd   0      0.1
 Vref   vref   0      {vdd}
 
@@ -29,17 +37,26 @@ Rsrc   vs     rfin   50
 Rload  rfout  0      50
 Xdut   rfin  rfout  en  vdd_a  vss_a  lna
 
+* tran's tstep of 1 ns is also its largest step, so the start-up runs at
+* large steps. While the tone runs, the corners of this source are
+* breakpoints, after which ngspice restarts at a tenth of their spacing, which
+* holds the step near 1 ps. fine=1 halves the spacing for the reference run.
+.param fine   = 0
+.param t_grid = {fine > 0.5 ? 2.5p : 5p}
+Vstep  vstep  0      dc 0 pulse(0 1 {t_tone*1n} {t_grid} {t_grid} {t_grid} {4*t_grid})
+Rstep  vstep  0      1k
+
 .options nfreqs=256 fourgridsize=4096
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 10p 2000n
+tran 1n $&stop_time
 let i_supply = -i(Vsup)
 let vdd_v = v(vref)[0]
 wrdata wake_supply.dat v(en) i_supply
 fourier 25e6 v(rfout) > wake_out.four
-echo "$&vdd_v -30 7.9 1800 2000" > wake_info.txt
+echo "$&vdd_v $&info_pin_dbm $&info_design_ma $&info_t_tone $&info_t_stop" > wake_info.txt
 .endc
 .end

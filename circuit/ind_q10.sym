@@ -16,5 +16,8 @@ A 4 0 5 5 270 180 {}
 A 4 0 15 5 270 180 {}
 B 5 -2.5 -32.5 2.5 -27.5 {name=plus dir=inout}
 B 5 -2.5 27.5 2.5 32.5 {name=minus dir=inout}
+L 4 -20 0 -8 0 {}
+B 5 -22.5 -2.5 -17.5 2.5 {name=vss dir=inout}
+T {vss} -30 -14 0 0 0.12 0.12 {}
 T {@name} 10 -25 0 0 0.2 0.2 {}
-T {l=@l Q=10} 10 -5 0 0 0.2 0.2 {}
+T {l=@l Q=10 at 5.825 GHz} 10 -5 0 0 0.2 0.2 {}

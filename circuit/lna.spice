@@ -1,8 +1,9 @@
 * ------------------------------------------------------------------------------
 * lna.spice  --  top cell of the 5.8 GHz cascode LNA
 * ------------------------------------------------------------------------------
-* Wire loads are estimates for the routes between the blocks and to the pads of
-* the off-core inductors, to be replaced by extraction once the core is drawn.
+* Wire loads are estimates for the routes from the drawn core to the off-core
+* inductors and to the pads. VB runs only between lna_bias and lna_cascode,
+* which abut, so its wiring is in their extraction and has no load here.
 
 .subckt lna RFIN RFOUT EN VDD VSS
 
@@ -18,6 +19,5 @@ Cw_g      G      VSS  20f
 Cw_s      S      VSS  20f
 Cw_d      D      VSS  25f
 Cw_rfout  RFOUT  VSS  60f
-Cw_vb     VB     VSS  10f
 
 .ends lna

@@ -82,23 +82,53 @@ N 600 -130 600 -170 {}
 N 600 -70 600 -30 {}
 C {lab_pin.sym} 600 -170 0 1 {name=l25 lab=VB}
 C {lab_pin.sym} 600 -30 0 1 {name=l26 lab=VSS}
-T {20.4 kohm in the kit model, the
-gate noise share needs 20 kohm} 880 -250 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 900 -100 0 0 {name=RB w=0.5e-6 l=6.2e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+T {24 kohm at tt, 21 kohm at bcs and -40 C,
+the gate noise share needs 20 kohm} 880 -250 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 900 -100 0 0 {name=RB w=0.5e-6 l=7.4e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 N 900 -130 900 -170 {}
 N 900 -70 900 -30 {}
 C {lab_pin.sym} 900 -170 0 1 {name=l27 lab=VB}
 C {lab_pin.sym} 900 -30 0 1 {name=l28 lab=G}
-T {0.75 kohm rppd and 2.3 kohm rsil set 40 uA at tt
-rsil's +3100 ppm/K offsets the mobility at -40 C} 280 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 300 200 0 0 {name=R1 w=2e-6 l=5.7e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {1.6 kohm rppd and 1.4 kohm rsil set 40 uA at tt
+rsil's +3100 ppm/K offsets the mobility at -40 C, and a
+smaller share of it holds the core current at 85 C} 280 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 300 200 0 0 {name=R1 w=2e-6 l=12.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 N 300 170 300 130 {}
 N 300 230 300 270 {}
 C {lab_pin.sym} 300 130 0 1 {name=l29 lab=VR}
 C {lab_pin.sym} 300 270 0 1 {name=l30 lab=VR2}
-C {sg13g2_pr/rsil.sym} 300 340 0 0 {name=R1B w=0.5e-6 l=170e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 300 310 0 1 {name=l30b lab=VR2}
-C {lab_pin.sym} 300 370 0 1 {name=l30c lab=VSS}
+T {R1B: 10 x 9.6 um in series, 1.4 kohm,
+in segments that the layout draws side by side} 380 260 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 300 340 0 0 {name=R1B0 w=0.5e-6 l=9.6e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 300 310 0 1 {name=l30b0 lab=VR2}
+C {lab_pin.sym} 300 370 0 1 {name=l30c0 lab=RS1}
+C {sg13g2_pr/rsil.sym} 380 340 0 0 {name=R1B1 w=0.5e-6 l=9.6e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 380 310 0 1 {name=l30b1 lab=RS1}
+C {lab_pin.sym} 380 370 0 1 {name=l30c1 lab=RS2}
+C {sg13g2_pr/rsil.sym} 460 340 0 0 {name=R1B2 w=0.5e-6 l=9.6e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 460 310 0 1 {name=l30b2 lab=RS2}
+C {lab_pin.sym} 460 370 0 1 {name=l30c2 lab=RS3}
+C {sg13g2_pr/rsil.sym} 540 340 0 0 {name=R1B3 w=0.5e-6 l=9.6e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 540 310 0 1 {name=l30b3 lab=RS3}
+C {lab_pin.sym} 540 370 0 1 {name=l30c3 lab=RS4}
+C {sg13g2_pr/rsil.sym} 620 340 0 0 {name=R1B4 w=0.5e-6 l=9.6e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 620 310 0 1 {name=l30b4 lab=RS4}
+C {lab_pin.sym} 620 370 0 1 {name=l30c4 lab=RS5}
+C {sg13g2_pr/rsil.sym} 700 340 0 0 {name=R1B5 w=0.5e-6 l=9.6e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 700 310 0 1 {name=l30b5 lab=RS5}
+C {lab_pin.sym} 700 370 0 1 {name=l30c5 lab=RS6}
+C {sg13g2_pr/rsil.sym} 780 340 0 0 {name=R1B6 w=0.5e-6 l=9.6e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 780 310 0 1 {name=l30b6 lab=RS6}
+C {lab_pin.sym} 780 370 0 1 {name=l30c6 lab=RS7}
+C {sg13g2_pr/rsil.sym} 860 340 0 0 {name=R1B7 w=0.5e-6 l=9.6e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 860 310 0 1 {name=l30b7 lab=RS7}
+C {lab_pin.sym} 860 370 0 1 {name=l30c7 lab=RS8}
+C {sg13g2_pr/rsil.sym} 940 340 0 0 {name=R1B8 w=0.5e-6 l=9.6e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 940 310 0 1 {name=l30b8 lab=RS8}
+C {lab_pin.sym} 940 370 0 1 {name=l30c8 lab=RS9}
+C {sg13g2_pr/rsil.sym} 1020 340 0 0 {name=R1B9 w=0.5e-6 l=9.6e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1020 310 0 1 {name=l30b9 lab=RS9}
+C {lab_pin.sym} 1020 370 0 1 {name=l30c9 lab=VSS}
 T {arms START while EN is low
 minimum size} -20 450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=MP5 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}

@@ -32,10 +32,11 @@ C {lab_pin.sym} 420 -30 0 0 {name=l9 lab=XB}
 C {lab_pin.sym} 380 0 0 0 {name=l10 lab=VB}
 C {lab_pin.sym} 420 30 0 0 {name=l11 lab=VSS}
 C {lab_pin.sym} 420 0 0 0 {name=l12 lab=VSS}
-T {replica cascode, holds MB's drain at node X's level} 460 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 400 100 0 0 {name=MBC l=0.13u w=4u ng=2 m=1 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
+T {replica cascode, 20 x 2 um: VDSAT 0.2 V, so MB and MBC
+both stay 60 mV out of triode with VB at 0.70 V (ff, 85 C)} 460 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 400 100 0 0 {name=MBC l=0.13u w=20u ng=10 m=1 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
 C {lab_pin.sym} 420 70 0 0 {name=l23 lab=VB}
-C {lab_pin.sym} 380 100 0 0 {name=l24 lab=G2}
+C {lab_pin.sym} 380 100 0 0 {name=l24 lab=G2B}
 C {lab_pin.sym} 420 130 0 0 {name=l25 lab=XB}
 C {lab_pin.sym} 420 100 0 0 {name=l26 lab=VSS}
 T {cascode gate feed, 2 kohm} 460 -290 0 0 0.2 0.2 {}
@@ -50,11 +51,21 @@ T {supply decoupling, 2 x 5 pF} 660 -90 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 600 0 0 0 {name=CDEC[1:0] model=cap_cmim w=57.7e-6 l=57.7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 600 -30 0 0 {name=l17 lab=VDD}
 C {lab_pin.sym} 600 30 0 0 {name=l18 lab=VSS}
-T {snubber, 2 x 5 pF in series with 5 ohm} 860 -90 0 0 0.2 0.2 {}
+T {snubber, 4 x 5 pF in series with 5 ohm} 860 -90 0 0 0.2 0.2 {}
 T {damps the 1 nH supply bond wire against the decoupling near 1.1 GHz} 860 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 800 0 0 0 {name=CSNB[1:0] model=cap_cmim w=57.7e-6 l=57.7e-6 m=1 spiceprefix=X}
+T {twice the direct 10 pF, which the 0.1 nH VSS return needs} 860 -50 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 800 0 0 0 {name=CSNB[3:0] model=cap_cmim w=57.7e-6 l=57.7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 800 -30 0 0 {name=l19 lab=VDD}
 C {lab_pin.sym} 800 30 0 0 {name=l20 lab=SNB}
 C {sg13g2_pr/rsil.sym} 1000 0 0 0 {name=RSNB w=4e-6 l=1.8e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 -30 0 0 {name=l21 lab=SNB}
 C {lab_pin.sym} 1000 30 0 0 {name=l22 lab=VSS}
+T {replica cascode gate, VB + 0.6 (VDD - VB)} 1160 -290 0 0 0.2 0.2 {}
+T {G2 at VDD would put MBC in triode at 1.32 V,
+and the 2.2 uA it draws adds 1 % to the replica current} 1160 -250 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1200 -150 0 0 {name=RA w=0.5e-6 l=30e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1200 -180 0 0 {name=l27 lab=VDD}
+C {lab_pin.sym} 1200 -120 0 0 {name=l28 lab=G2B}
+C {sg13g2_pr/rhigh.sym} 1200 -50 0 0 {name=RBB w=0.5e-6 l=46e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1200 -80 0 0 {name=l29 lab=G2B}
+C {lab_pin.sym} 1200 -20 0 0 {name=l30 lab=VB}
