@@ -192,7 +192,7 @@ BONDS   := 0.5n 1n 2n
 stability_sweep: netlist
 	@mkdir -p build/stability
 	for corner in tt ff_cold; do for bond in $(BONDS); do for return in $(RETURNS); do \
-	    signoff sim signoff/lna.toml rf --corner $$corner --samples 0 --schematic \
+	    signoff sim signoff/lna.toml rf --corner $$corner --samples 0 \
 	        --at l_return=$$return --at l_bond=$$bond | sed -n 1p; \
 	done; done; done > build/stability/rf.log
 	@{ printf '%-8s %-8s %-8s %s\n' corner l_bond l_return k_min; \

@@ -81,7 +81,7 @@ echo "$&info_t_step $&info_p_low $&info_t_low $&info_design" > stress_info.txt
 tran 2p $&stop_high 0 2p
 let i_supply = -i(Vsup)
 wrdata stress_high.dat i_supply v(vdd) v(vss) v(en) v(xdut.g) v(xdut.s) v(xdut.d) v(xdut.vb)
-+ v(xdut.xcascode.x) v(xdut.xcascode.g2) v(xdut.xcascode.xb)
++ v(xdut.xcascode.x) v(xdut.xcascode.g2) v(xdut.xcascode.g2b) v(xdut.xcascode.xb)
 + v(xdut.xbias.vn) v(xdut.xbias.vp) v(xdut.xbias.vr) v(xdut.xbias.start)
 + v(xdut.xbias.done) v(xdut.xbias.kick) v(xdut.xbias.enb)
 
@@ -90,7 +90,7 @@ reset
 tran 2p $&stop_low 0 2p
 let i_supply = -i(Vsup)
 wrdata stress_low.dat i_supply v(vdd) v(vss) v(en) v(xdut.g) v(xdut.s) v(xdut.d) v(xdut.vb)
-+ v(xdut.xcascode.x) v(xdut.xcascode.g2) v(xdut.xcascode.xb)
++ v(xdut.xcascode.x) v(xdut.xcascode.g2) v(xdut.xcascode.g2b) v(xdut.xcascode.xb)
 + v(xdut.xbias.vn) v(xdut.xbias.vp) v(xdut.xbias.vr) v(xdut.xbias.start)
 + v(xdut.xbias.done) v(xdut.xbias.kick) v(xdut.xbias.enb)
 .endc

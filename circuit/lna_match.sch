@@ -16,14 +16,15 @@ C {sg13g2_pr/cap_cmim.sym} 0 -200 0 0 {name=Cin model=cap_cmim w=40.7e-6 l=40.7e
 C {lab_pin.sym} 0 -230 0 0 {name=l1 lab=RFIN}
 C {lab_pin.sym} 0 -170 0 0 {name=l2 lab=A}
 T {QL Rs / w0 - Ls + 1 / (w0^2 Cin)} 230 -225 0 0 0.2 0.2 {}
-C {ind_q10.sym} 200 -200 0 0 {name=Lg l=2.95n}
+T {2.95 nH for the schematic, 2.7 nH for the drawn core's larger Cgs} 230 -135 0 0 0.2 0.2 {}
+C {ind_q10.sym} 200 -200 0 0 {name=Lg l=2.7n}
 C {lab_pin.sym} 180 -200 0 0 {name=l7 lab=VSS}
 C {lab_pin.sym} 200 -230 0 0 {name=l3 lab=A}
 C {lab_pin.sym} 200 -170 0 0 {name=l4 lab=G}
 T {w_T Ls = 50 ohm less R_Lg, R_Ls and R_g} 430 -225 0 0 0.2 0.2 {}
-T {0.187 nH for the match, raised to 0.21 nH: K at ff and -40 C} 430 -135 0 0 0.2 0.2 {}
-T {gains 0.04 for each 0.1 dB of S21, twice what output damping gives} 430 -115 0 0 0.2 0.2 {}
-C {ind_q10.sym} 400 -200 0 0 {name=Ls l=0.21n}
+T {0.187 nH for the match, raised to 0.25 nH: K at ff and -40 C} 430 -135 0 0 0.2 0.2 {}
+T {and Re Zin of the drawn core, whose w_T is lower} 430 -115 0 0 0.2 0.2 {}
+C {ind_q10.sym} 400 -200 0 0 {name=Ls l=0.25n}
 C {lab_pin.sym} 380 -200 0 0 {name=l8 lab=VSS}
 C {lab_pin.sym} 400 -230 0 0 {name=l5 lab=S}
 C {lab_pin.sym} 400 -170 0 0 {name=l6 lab=VSS}

@@ -25,9 +25,9 @@ T {lower tap, 50 ohm side of the transform} 430 -225 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 400 -200 0 0 {name=C2 model=cap_cmim w=22.8e-6 l=22.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 400 -230 0 0 {name=l5 lab=RFOUT}
 C {lab_pin.sym} 400 -170 0 0 {name=l6 lab=TAP}
-T {2.5 ohm: damps C2 against the ground return above the band} 630 -225 0 0 0.2 0.2 {}
+T {3.1 ohm: damps C2 against the ground return above the band} 630 -225 0 0 0.2 0.2 {}
 T {rppd, within 5 % over the corners, where rsil doubles from ff cold to ss hot} 630 -135 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 600 -200 0 0 {name=RC2 w=80e-6 l=0.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 600 -200 0 0 {name=RC2 w=65e-6 l=0.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 -230 0 0 {name=l7 lab=TAP}
 C {lab_pin.sym} 600 -170 0 0 {name=l8 lab=VSS}
 T {low-frequency load: damps the ground-return loop below the band} 830 -225 0 0 0.2 0.2 {}
@@ -40,7 +40,7 @@ C {lab_pin.sym} 1000 -230 0 0 {name=l12 lab=OSH}
 C {lab_pin.sym} 1000 -170 0 0 {name=l13 lab=VSS}
 C {lab_pin.sym} 980 -200 0 0 {name=l14 lab=VSS}
 T {drain clamp: conducts once D rises about 0.4 V above VDD} 1230 -265 0 0 0.2 0.2 {}
-T {well on D, so its own pairs stay below 1 V} 1230 -245 0 0 0.2 0.2 {}
+T {well on D, so its own pairs stay near 1.1 V} 1230 -245 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -200 0 0 {name=MCL l=0.13u w=80u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -230 0 1 {name=l15 lab=D}
 C {lab_pin.sym} 1220 -170 0 1 {name=l16 lab=VDD}

@@ -51,10 +51,9 @@ test or run that covers it now.
      - An rhigh reference resistor moves the bias current by a factor of 1.7
        over process and temperature.
      - serious
-     - The beta multiplier's resistor is 0.75 kohm of rppd in series with
-       2.3 kohm of rsil (+3100 ppm/K), which offsets the mobility's rise at
-       -40 C; rhigh feeds the gate only. Power at ff, 1.2 V, 27 C is
-       11.27 mW.
+     - The beta multiplier's resistor is rppd in series with rsil
+       (+3100 ppm/K), which offsets the mobility's rise at -40 C. rhigh feeds
+       the gates only.
      - power row at every process and function row at every corner (wake
        bench).
    * - DR5
@@ -69,7 +68,7 @@ test or run that covers it now.
      - serious
      - A clamp nMOS (8 x 4.5 um, about 18 ohm on, 20 fF off) holds G at VSS
        while EN is low.
-     - not yet covered: the stress bench is listed in signoff/pending.
+     - stress bench, row stress_en_low at every corner (signoff/lna.toml).
    * - DR7
      - A tank simulated without the cascode's output capacitance puts the
        model's resonance near 6.3 GHz.
@@ -87,8 +86,10 @@ test or run that covers it now.
      - ngspice's default fourier output stops at the ninth harmonic, far below
        the tones at harmonics 231 and 235 of 25 MHz.
      - minor
-     - The iip3 and wake benches set nfreqs=256, fourgridsize=4096 and a 2 ps
-       maximum step; the post script refuses a table without the harmonics.
+     - The iip3 and wake benches set nfreqs=256 and fourgridsize=4096. The
+       iip3 bench has a 2 ps maximum step, and the wake bench holds its step
+       near 1 ps while the tone runs by breakpoints every 5 ps. The post
+       scripts refuse a table without the harmonics.
      - tests iip3-2 to iip3-4 (a cubic source, with the worse product below
        and above) and iip3-5 (a default-grid table is refused) in
        tests/measure.test.
@@ -122,9 +123,84 @@ shortest simulation that shows it.
      - rows s11 and k on the rf bench at every corner.
    * - SR2
      - At 0 dBm with EN high and VDD at 1.32 V, M2's drain swings above its
-       rating. An unlisted run at ff, 1.32 V, -40 C gave 2.13 V from drain
-       to source of M2 and 3.06 V peak at D (schematic).
+       rating (2.09 V from drain to source of M2 at ff_cold, stress bench,
+       schematic, before the clamp).
      - serious
-     - None yet. The tank impedance or a drain clamp must be chosen before the
-       stress bench is built, and the gain will move with it.
-     - still open: listed as stress in signoff/pending.
+     - A pMOS clamp from D to VDD in lna_tank (see RV2 below).
+     - stress bench, row stress_pin at every corner (signoff/lna.toml).
+
+3. Findings of the review of the first release
+==============================================
+
+The first release was reviewed by running it, with decks written apart from
+the project's benches. Each finding below is fixed or stays open with its
+reason, and the last column names the test or run that covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV1
+     - K rested on a 0.05 nH VSS return and on an inductor model whose fixed
+       series loss over-damps the low frequencies. With 0.1 nH, K was 0.89
+       near 1.24 GHz at ff_cold.
+     - serious
+     - Every bench returns VSS through 0.1 nH and 0.1 ohm. ind_q10 keeps
+       Q = 10 at 5.825 GHz with a DC resistance, a skin-effect rung and a
+       substrate shunt. The snubber was doubled, RFOUT has a 23 ohm rsil and
+       2.5 nH shunt to VSS, C2 returns through rppd and Ls was raised. The
+       steps and their cost in S21 are in the note on stability with a
+       0.1 nH return.
+     - rows k and delta at every corner on the extracted core;
+       ``make stability_sweep`` records K for returns of 0.05 to 0.3 nH and
+       bond wires of 0.5 to 2 nH at tt and ff_cold.
+   * - RV2
+     - M2 passed the kit's 1.6 V ratings above -13 dBm with EN high, and
+       reached 2.09 V from drain to source at 0 dBm at ff_cold.
+     - serious
+     - A stress bench measures every pair of every MOS of lna_cascode and
+       lna_bias from net voltages. A pMOS clamp from D to VDD in lna_tank
+       holds M2 at 0 dBm. The gate swing of M1 at ss_cold still passes
+       1.6 V near 0 dBm, so the row stays open with its best figure after
+       three recorded attempts (note on overstress of the core).
+     - stress bench, rows stress_en_low and stress_pin at every corner;
+       stress_pin is listed in signoff/pending.
+   * - RV3
+     - The replica cascode MBC was in triode at ff_cold, and M1 and MB kept
+       only 41 to 67 mV above VDSAT at the slow corners.
+     - serious
+     - MBC's gate moved to a rhigh divider at VB + 0.6 (VDD - VB) and MBC
+       was widened to 10 fingers. The beta multiplier's resistor mix moved
+       towards rppd. The crossing ss_cold_bcs still leaves M1 short (note on
+       the replica cascode in triode).
+     - cascode bench, row replica of signoff/lna_cascode.toml at every corner;
+       ``make headroom`` at every corner and crossing (datasheet, headroom
+       table).
+   * - RV4
+     - The gate-feed rhigh fell to 17.9 kohm at ff_cold, below the 20 kohm
+       of the noise budget.
+     - minor
+     - RB is 7.4 um long, 21.3 kohm at ff_cold.
+     - bias bench prints rb_kohm at every corner (signoff/lna_bias.toml).
+   * - RV5
+     - One wake run took about 6 minutes at a fixed 10 ps step, which set the
+       time of CI.
+     - minor
+     - The wake bench runs at steps of up to 1 ns until the tone, and holds
+       the step near 1 ps by breakpoints while the tone runs. Its gain agrees
+       with a run at twice the breakpoint density within 0.05 dB (note on the
+       time step of the wake bench).
+     - .ci/run prints its wall time.
+   * - RV6
+     - Documents stated figures that no committed run makes, and the review
+       table claimed a 2 ps maximum step in the wake bench.
+     - minor
+     - Each figure in the datasheet and the notes names the bench or make
+       target that makes it. The DR9 row above now says what each bench does.
+     - ``make headroom``, ``make crossings``, ``make stability_sweep`` and
+       the benches named in the datasheet.

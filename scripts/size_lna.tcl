@@ -161,8 +161,8 @@ proc size_lna::size_input {params ft} {
 # Drain tank and tapped output
 # ------------------------------------------------------------------------------
 
-# Ld is modelled as L with series R (ind_q10), so its parallel form is exact
-# rather than the Q omega0 Ld approximation.
+# ind_q10 has exactly the admittance of L with series R for Q = 10 at omega0,
+# so this parallel form holds at the band centre, where Q omega0 Ld would not.
 proc size_lna::parallel_inductor {omega0 inductance q} {
     set rseries [inductor_loss $omega0 $inductance $q]
     dict create \

@@ -20,9 +20,8 @@ Cause
    C2 to VSS is a nearly lossless path at those frequencies.
 
 Fix
-   C2 returns through a 5 ohm rsil, which costs about 1 dB of S21 and gives the
-   output a loss above the band. The supply bond wire needed a snubber as well
-   (supply_resonance.rst). The largest VSS return is specified as 0.05 nH and
-   0.1 ohm, and every bench contains it. On the final schematic K at tt is 1.48
-   with that return, 1.09 with 0.1 nH and 0.29 (at 1.18 GHz) with 0.2 nH, from
-   the rf bench with the return changed by hand.
+   C2 returns through a resistor, which gives the output a loss above the
+   band, and the supply bond wire needed a snubber as well (note on the supply
+   bond wire resonance). The return is now specified as 0.1 nH and 0.1 ohm,
+   and the further repairs it needed are in the note on stability with a
+   0.1 nH return, with K against the return from ``make stability_sweep``.

@@ -6,23 +6,18 @@ M1 current below the design value
 =================================
 
 Seen
-   The bias delivers 0.25 mA into the replica at tt, but M1 carries 6.8 mA
-   instead of 7.5 mA (wake bench, tt, schematic: 8.16 mW in all). At ss_cold
-   the reference current falls 41 % and M1's gm about 23 % (bias block bench,
-   schematic).
+   With the replica MB diode-connected, M1 carried about 10 % less than 30
+   times the replica's current at tt, and up to 20 % less at the slow
+   corners.
 
 Cause
    The diode-connected replica works at a drain voltage of about 0.72 V, while
-   M1's drain (node X) sits near 0.45 V, so the ratio is 26.8 rather than 30.
-   M1 at 0.13 um does not follow the square law that keeps gm constant in a
-   beta multiplier.
+   M1's drain (node X) sits near 0.45 V. At 0.13 um the drain voltage moves
+   the current by several percent per 100 mV, so the ratio falls short of 30.
 
 Fix
-   A replica cascode MBC, a copy of two fingers of M2 with its gate on G2,
-   holds the replica's drain at node X's level, which brings M1 to its ratio
-   of 30 (7.49 mA from the supply at tt, bias included). Part of the reference resistor is rsil (+3100 ppm/K), which offsets the
-   mobility's rise at -40 C. M1 then carries about 76 % of its tt current at
-   ss_cold instead of 57 % (bias block operating point, schematic), and the
-   wake bench at ss_cold settles at 5.29 mA in 441 ns. Before the fix the
-   wake bench at ss_cold settled at 3.75 mA, below half of the 7.9 mA design
-   current, so t_on was printed as the run length and the startup row failed.
+   A replica cascode MBC holds the replica's drain near node X's level. The
+   cascode bench (``signoff sim signoff/lna_cascode.toml cascode --corner X``,
+   extracted) measures 100 |I(D) / (30 I(VB)) - 1| at most 4.3 % at the four
+   corners, against 10 % allowed. MBC's gate and width were changed later for
+   headroom (note on the replica cascode in triode at the fast corners).

@@ -20,16 +20,18 @@ Cause
    had 2, so it damps the low frequencies less. The VSS return carries both
    the input loop current and the load current, so its voltage feeds the
    output back into M1's gate-source loop. With 0.1 nH, S12 in the band is
-   about -23 dB, against -34 dB with no return, and K falls wherever S21 is
-   still high and the ports are reactive: at the supply resonance (1 nH bond
-   wire against 10 pF of undamped decoupling) and on the lower skirt of the
-   band (4 to 5 GHz).
+   about -23 dB at ff_cold, against -34 dB with the return shorted
+   (``rf_sp.dat`` of the rf bench at step 0, with ``--at l_return=0.001n``
+   for the second figure). K falls wherever S21 is still high and the ports
+   are reactive: at the supply resonance (1 nH bond wire against 10 pF of
+   undamped decoupling) and on the lower skirt of the band (4 to 5 GHz).
 
 Fix
-   Four changes were made, one at a time, each followed by the rf bench at
-   tt and ss_hot (``signoff sim signoff/lna.toml rf --corner X --samples 0``,
-   schematic). The fifth row is the drain clamp of the overstress work
-   (overstress.rst), which also moves K.
+   Four damping changes were made one at a time (steps 1 to 4), each
+   followed by the rf bench at tt, ss_hot and ff_cold (``signoff sim
+   signoff/lna.toml rf --corner X --samples 0``, schematic). Step 5 is the
+   drain clamp of "Overstress of the core under a strong input", which also
+   moves K, and step 7 retunes the match for the drawn core.
 
    The table gives the least S21 in the band and the least K from 0.1 to
    20 GHz after each step.
@@ -44,11 +46,8 @@ Fix
    4     Ls 0.187 nH to 0.21 nH                          13.875 dB  12.334 dB    1.120   1.095       1.198
    5     drain clamp, C1 15.5 um to 12.5 um              13.557 dB  12.221 dB    1.247   1.217       1.334
    6     as step 5, with the replica resized             13.526 dB  12.255 dB    1.249   1.227       1.331
+   7     Lg 2.7 nH, Ls 0.25 nH, C2's return 3.1 ohm      13.182 dB  12.001 dB    1.331   1.312       1.407
    ====  ==============================================  =========  ===========  ======  ==========  =========
-
-   Row 6 is the whole schematic at the time of the last runs, which also
-   holds the resized replica cascode and its gate feed, run with
-   ``--schematic``. At ss_cold it gives S21 12.780 dB and K 1.315.
 
    Step 1 makes the snubber twice the direct decoupling, which removes the
    supply resonance dip for 0.04 dB. Step 2 loads the output below the band,
@@ -62,29 +61,60 @@ Fix
    of K for every 0.1 dB of S21, twice the rate of any damping resistor
    tried. Steps 1 to 4 cost 0.04 dB of S21 at ss_hot and 0.27 dB at tt.
 
-   Other dampers were tried and not kept, because each gave less K for the
-   gain it cost at ff_cold: a larger C2 resistor (10 ohm: K 0.98, -0.40 dB),
-   a series R-C at RFOUT, D or RFIN, a gate resistor on M1 or M2, and a
-   larger or a damped cascode gate capacitor.
+   Other dampers were tried on copies of the netlists at ff_cold and not
+   kept, because each gave less K for the gain it cost: a larger C2
+   resistor (10 ohm: K 0.98 for -0.40 dB), a series R-C at RFOUT, D or
+   RFIN, a gate resistor on M1 or M2, and a larger or a damped cascode gate
+   capacitor.
 
-The supply bond wire and the return were swept with ``make stability_sweep``
-(the rf bench once for each pair, ``--at l_return=... --at l_bond=...
---schematic``, with every step above). The table gives the least K from 0.1
-to 20 GHz, as the target writes it to ``build/stability/k_min.txt``.
+   Row 6 also holds the resized replica cascode and its gate feed, run with
+   ``--schematic``. Row 7 retunes the match for the drawn core, whose M1
+   array has more gate capacitance and a lower w_T than the schematic's:
+   with the drawn core and row 6, S11 was -7.68 dB at ff_cold (Zin about
+   34 + j34 ohm) and K fell to 1.09. A shorter Lg moves the resonance back,
+   a longer Ls restores Re Zin, and C2's damping resistor goes back up to
+   3.1 ohm for a dip near 8.5 GHz that the drawn core shows.
 
-=======  ========  ===========  ===========  ===========  ===========
-Corner   VDD wire  VSS 0.05 nH  VSS 0.1 nH   VSS 0.2 nH   VSS 0.3 nH
-=======  ========  ===========  ===========  ===========  ===========
-tt       0.5 nH    1.643        1.206        0.9117       0.7067
-tt       1 nH      1.694        1.249        0.7737       0.5133
-tt       2 nH      1.72         1.271        0.6797       0.0238
-ff_cold  0.5 nH    1.59         1.188        0.791        -5.509
-ff_cold  1 nH      1.637        1.227        -0.1459      -8.35
-ff_cold  2 nH      1.66         1.248        -1.127       -10
-=======  ========  ===========  ===========  ===========  ===========
+Results
+   The table gives the rf bench with the drawn core (extracted lna_cascode and
+   lna_bias, ``signoff sim signoff/lna.toml rf --corner X --samples 0``) and
+   with the schematic (the same with ``--schematic``), both for row 7. delta
+   is the largest magnitude of S11 S22 - S12 S21 from 0.1 to 20 GHz.
 
-K stays above 1 for a return of at most 0.1 nH with every bond wire from
-0.5 to 2 nH. At 0.2 nH it falls below 1, so the board must keep the VSS
-return at 0.1 nH or less, which is what the benches carry. S21 at ss_hot is
-12.26 dB on the schematic, which leaves 11.56 dB once extraction takes its
-expected 0.7 dB.
+   =========  ==========  ==========  ========  ======  ========  =================
+   Corner     S21 least   S11 most    NF most   K       delta     Netlist
+   =========  ==========  ==========  ========  ======  ========  =================
+   tt         13.519 dB   -10.654 dB  1.771 dB  1.165   0.822     drawn core
+   ss_hot     11.941 dB   -11.394 dB  2.306 dB  1.214   0.817     drawn core
+   ss_cold    12.642 dB   -11.372 dB  1.545 dB  1.182   0.815     drawn core
+   ff_cold    14.466 dB   -9.963 dB   1.329 dB  1.160   0.826     drawn core
+   tt         13.182 dB   -18.245 dB  1.787 dB  1.331   0.806     schematic
+   ss_hot     12.001 dB   -18.674 dB  2.294 dB  1.407   0.801     schematic
+   ss_cold    12.474 dB   -19.718 dB  1.545 dB  1.393   0.798     schematic
+   ff_cold    13.835 dB   -16.009 dB  1.353 dB  1.312   0.810     schematic
+   =========  ==========  ==========  ========  ======  ========  =================
+
+Sweep
+   The supply bond wire and the return were swept with
+   ``make stability_sweep`` (the rf bench once for each pair,
+   ``--at l_return=... --at l_bond=...``, with the drawn core and every step
+   above). The table gives the least K
+   from 0.1 to 20 GHz, as the target writes it to
+   ``build/stability/k_min.txt``.
+
+   =======  ========  ===========  ===========  ===========  ===========
+   Corner   VDD wire  VSS 0.05 nH  VSS 0.1 nH   VSS 0.2 nH   VSS 0.3 nH
+   =======  ========  ===========  ===========  ===========  ===========
+   tt       0.5 nH    1.461        1.112        0.867        0.2038
+   tt       1 nH      1.517        1.165        0.685        -1.508
+   tt       2 nH      1.543        1.193        0.5998       -3.257
+   ff_cold  0.5 nH    1.433        1.112        0.2593       -7.704
+   ff_cold  1 nH      1.485        1.16         -3.174       -10.41
+   ff_cold  2 nH      1.51         1.099        -4.965       -12.39
+   =======  ========  ===========  ===========  ===========  ===========
+
+   K stays above 1.09 for a return of at most 0.1 nH with every bond wire
+   from 0.5 to 2 nH. At 0.2 nH it falls below 1, so the board must keep the VSS
+   return at 0.1 nH or less, which is what the benches carry. S21 at ss_hot
+   is 11.94 dB with the drawn core, above the 11.5 dB that the gain budget
+   keeps for the extracted amplifier.

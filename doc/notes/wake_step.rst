@@ -6,8 +6,9 @@ Time step of the wake bench
 ===========================
 
 Seen
-   The wake bench took about 7 minutes a run at a fixed 10 ps step over
-   2 us (418 s at tt on this machine), and it runs at every corner, at the
+   The wake bench ran at a fixed 10 ps step over 2 us, about 7 minutes a
+   run on this machine (418 s at tt in a trial of the first release's
+   settings on the current schematic), and it runs at every corner, at the
    power row's own conditions and under two faults.
 
 Cause
@@ -16,28 +17,29 @@ Cause
    few tens of ns carry the 5.825 GHz tone.
 
 Fix
-   The run is ``tran 1n 2000n``, so the start-up runs at steps of up to 1 ns.
-   The tone starts at 1950 ns and the fourier window is the last 40 ns. While
-   the tone runs, a pulse source with corners every 5 ps (``Vstep``) sets
-   breakpoints, after which ngspice restarts at a tenth of the spacing, so the
-   step stays near 1 ps there. Letting the tone set the step alone is not
-   enough: without the breakpoints the gain read 12.96 dB, because the
-   truncation error control allows steps of about 20 ps, and fourier
-   interpolates linearly between them.
+   The run is ``tran 1n`` to the end of the run, so the start-up runs at
+   steps of up to 1 ns. The tone starts at 1950 ns and the fourier window is
+   the last 40 ns. While the tone runs, a pulse source (``Vstep``) with
+   corners every 5 ps sets breakpoints, after which ngspice restarts at a
+   tenth of their spacing, so the step stays near 1 ps there. The tone alone
+   does not set a small enough step: in a trial without ``Vstep`` the
+   truncation error control allowed steps of about 20 ps and the gain read
+   about 1 dB low, because fourier interpolates linearly between the points.
 
-   The same deck with the breakpoints every 2.5 ps (``fine=1``) is the
-   reference. The table gives both runs at tt on the schematic.
+   The same deck with corners every 2.5 ps (``fine=1``) is the reference. The
+   table gives both runs at tt with the drawn core (extracted lna_cascode and
+   lna_bias) as it stood at the last runs.
 
-   ===============================================================================  =========  ========  =========
-   Command                                                                          gain_db    t_on_ns   Wall time
-   ===============================================================================  =========  ========  =========
-   ``signoff sim signoff/lna.toml wake --corner tt --samples 0``                    13.946     317.04    93 s
-   ``signoff sim signoff/lna.toml wake --corner tt --samples 0 --at fine=1``        13.967     317.04    181 s
-   ===============================================================================  =========  ========  =========
+   ================================================================  =========  ========  =========
+   Command                                                           gain_db    t_on_ns   Wall time
+   ================================================================  =========  ========  =========
+   ``signoff sim signoff/lna.toml wake --corner tt --samples 0``     13.603     322.95    150 s
+   ``signoff sim ... wake --corner tt --samples 0 --at fine=1``      13.630     322.95    273 s
+   ================================================================  =========  ========  =========
 
-   The gain agrees within 0.021 dB and t_on is the same to 0.01 ns, because
-   the supply current settles long before the tone. The wall times are for
-   the two runs that each command makes in parallel (the bench and the power
-   row's own conditions). The first release's fixed 10 ps step read
-   13.810 dB on the same schematic, 0.16 dB below the reference, so the
-   shorter run is also the more accurate one.
+   The gain agrees within 0.027 dB, and t_on is the same, because the supply
+   current settles long before the tone. The wall times are for the two runs
+   that each command makes in parallel (the bench and the power row's own
+   conditions). In the trial of the first release's settings, the fixed
+   10 ps step read 0.16 dB below a reference of this kind, so the shorter
+   run is also the more accurate one.
