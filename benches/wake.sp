@@ -9,6 +9,7 @@
 .param t_tone    = 1950
 .param t_stop    = 2000
 .param pin_dbm   = -30
+* design current: 7.5 mA in M1 and M2 and 0.4 mA in the bias
 .param design_ma = 7.9
 .param amp       = {sqrt(8*50*1e-3*pwr(10, pin_dbm/10))}
 

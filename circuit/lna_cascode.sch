@@ -14,7 +14,8 @@ C {iopin.sym} -200 -180 0 0 {name=p4 lab=VB}
 C {iopin.sym} -200 -140 0 0 {name=p5 lab=VDD}
 C {iopin.sym} -200 -100 0 0 {name=p6 lab=VSS}
 T {input device} 60 -90 0 0 0.2 0.2 {}
-T {20 x 3 x 2 um: 0.18 pF, 7.5 mA, R_g 63 ohm / 20} 60 -70 0 0 0.2 0.2 {}
+T {20 x 3 x 2 um: Cgs 0.18 pF for QL = 2.67 at 5.825 GHz,
+7.5 mA, R_g 63 ohm / 20 = 3.2 ohm} 60 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 0 0 0 0 {name=M1[19:0] l=0.13u w=6u ng=3 m=1 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=X}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=G}
@@ -39,7 +40,7 @@ C {lab_pin.sym} 420 70 0 0 {name=l23 lab=VB}
 C {lab_pin.sym} 380 100 0 0 {name=l24 lab=G2B}
 C {lab_pin.sym} 420 130 0 0 {name=l25 lab=XB}
 C {lab_pin.sym} 420 100 0 0 {name=l26 lab=VSS}
-T {cascode gate feed, 2 kohm} 460 -290 0 0 0.2 0.2 {}
+T {cascode gate feed, 2 kohm: with CG2 an 8 ns low-pass from VDD} 460 -290 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 400 -200 0 0 {name=RG2 w=0.5e-6 l=3.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 -230 0 0 {name=l13 lab=VDD}
 C {lab_pin.sym} 400 -170 0 0 {name=l14 lab=G2}
@@ -47,7 +48,7 @@ T {4 pF: 7 ohm at 5.8 GHz holds G2 at AC ground} 660 -290 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 600 -200 0 0 {name=CG2 model=cap_cmim w=51.6e-6 l=51.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 600 -230 0 0 {name=l15 lab=G2}
 C {lab_pin.sym} 600 -170 0 0 {name=l16 lab=VSS}
-T {supply decoupling, 2 x 5 pF} 660 -90 0 0 0.2 0.2 {}
+T {supply decoupling, 2 x 5 pF: 2.7 ohm at 5.8 GHz} 660 -90 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 600 0 0 0 {name=CDEC[1:0] model=cap_cmim w=57.7e-6 l=57.7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 600 -30 0 0 {name=l17 lab=VDD}
 C {lab_pin.sym} 600 30 0 0 {name=l18 lab=VSS}

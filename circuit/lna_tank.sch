@@ -11,7 +11,8 @@ C {iopin.sym} -200 -200 0 0 {name=p1 lab=D}
 C {opin.sym} -200 -160 0 0 {name=p2 lab=RFOUT}
 C {iopin.sym} -200 -120 0 0 {name=p3 lab=VDD}
 C {iopin.sym} -200 -80 0 0 {name=p4 lab=VSS}
-T {resonates at 5.825 GHz with C1 C2 and M2's drain} 30 -225 0 0 0.2 0.2 {}
+T {1.8 nH: 660 ohm of parallel loss at Q = 10 sets the gain,
+resonates at 5.825 GHz with C1 C2 and M2's drain} 30 -225 0 0 0.2 0.2 {}
 C {ind_q10.sym} 0 -200 0 0 {name=Ld l=1.8n}
 C {lab_pin.sym} -20 -200 0 0 {name=l9 lab=VSS}
 C {lab_pin.sym} 0 -230 0 0 {name=l1 lab=VDD}

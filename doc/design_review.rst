@@ -163,21 +163,21 @@ reason, and the last column names the test or run that covers it now.
      - M2 passed the kit's 1.6 V ratings above -13 dBm with EN high, and
        reached 2.09 V from drain to source at 0 dBm at ff_cold.
      - serious
-     - A stress bench measures every pair of every MOS of lna_cascode and
-       lna_bias from net voltages. A pMOS clamp from D to VDD in lna_tank
-       holds M2 at 0 dBm. The gate swing of M1 at ss_cold still passes
-       1.6 V near 0 dBm, so the row stays open with its best figure after
-       three recorded attempts (note on overstress of the core).
-     - stress bench, rows stress_en_low and stress_pin at every corner;
-       stress_pin is listed in signoff/pending.
+     - A stress bench measures every pair of every MOS of the four blocks
+       from net voltages. Of three recorded attempts, a pMOS clamp from D to
+       VDD in lna_tank is kept. It holds every pair within 1.6 V up to 0 dBm
+       at every corner, with 25 mV to spare on M1's gate at ss_cold (note on
+       overstress of the core).
+     - stress bench, rows stress_en_low and stress_pin at every corner
+       (signoff/lna.toml).
    * - RV3
      - The replica cascode MBC was in triode at ff_cold, and M1 and MB kept
        only 41 to 67 mV above VDSAT at the slow corners.
      - serious
      - MBC's gate moved to a rhigh divider at VB + 0.6 (VDD - VB) and MBC
        was widened to 10 fingers. The beta multiplier's resistor mix moved
-       towards rppd. The crossing ss_cold_bcs still leaves M1 short (note on
-       the replica cascode in triode).
+       towards rppd. At the crossing ss_cold_bcs M1 keeps 30.6 mV, which is
+       listed in signoff/pending (note on the replica cascode in triode).
      - cascode bench, row replica of signoff/lna_cascode.toml at every corner;
        ``make headroom`` at every corner and crossing (datasheet, headroom
        table).

@@ -23,7 +23,7 @@ measure::main post_rf {
     set s21_min [measure::least [measure::pick $db(S_2_1) $in_band]]
     set s11_max [measure::largest [measure::pick $db(S_1_1) $in_band]]
     set s22_max [measure::largest [measure::pick $db(S_2_2) $in_band]]
-    set s21_f0 [lindex $db(S_2_1) [measure::nearest $frequency 5.9e9]]
+    set s21_5g9 [lindex $db(S_2_1) [measure::nearest $frequency 5.9e9]]
 
     # noise figure
     set nf [lmap v [dict get $noise inoise_spectrum] { measure::noise_figure $v }]
@@ -47,6 +47,6 @@ measure::main post_rf {
     measure::figure nf_min_db    %.3f $nf_min
     measure::figure k_min        %.4g [measure::least $k]
     measure::figure delta_max    %.4g [measure::largest $delta]
-    measure::figure s21_db_f0    %.3f $s21_f0
+    measure::figure s21_5g9_db    %.3f $s21_5g9
     measure::figure gain_nf_pass %d   [measure::gain_nf_pass $s21_min $nf_max]
 }

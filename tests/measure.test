@@ -229,12 +229,12 @@ test rf-1 {series 50 ohm two-port from ngspice} -body {
 test rf-2 {band worst at the lower edge for S21 and S22, upper for S11 and NF} -body {
     figures post_rf.tcl rf_worst_low
 } -result [dict create s21_min_db 11.200 s11_max_db -10.500 s22_max_db -9.500 \
-    nf_max_db 3.010 nf_min_db 1.761 k_min 1.185 delta_max 0.63 s21_db_f0 12.600 gain_nf_pass 1]
+    nf_max_db 3.010 nf_min_db 1.761 k_min 1.185 delta_max 0.63 s21_5g9_db 12.600 gain_nf_pass 1]
 
 test rf-3 {band worst at the opposite edges, K and |D| at the other sweep ends} -body {
     figures post_rf.tcl rf_worst_high
 } -result [dict create s21_min_db 10.800 s11_max_db -10.200 s22_max_db -9.100 \
-    nf_max_db 3.010 nf_min_db 1.761 k_min 1.185 delta_max 0.63 s21_db_f0 11.900 gain_nf_pass 0]
+    nf_max_db 3.010 nf_min_db 1.761 k_min 1.185 delta_max 0.63 s21_5g9_db 11.900 gain_nf_pass 0]
 
 test rf-4 {run folder from SIGNOFF_DIR} -body {
     set env(SIGNOFF_DIR) [folder rf_worst_low]

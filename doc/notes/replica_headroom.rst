@@ -30,11 +30,16 @@ Fix
    holds over the corners while its current (2.2 uA, 1 % of the replica's)
    moves with the sheet resistance. M1 and M2's own bias is unchanged.
 
-   The margins after the fix, from ``make headroom`` (schematic), are listed
-   in the datasheet's headroom table. Every device keeps at least 61 mV at
-   the four corners and at ff, 1.08 V, 85 C. The replica ratio error on the
-   schematic is at most 4.3 % (``signoff sim signoff/lna_cascode.toml cascode
-   --corner X --schematic``).
+   The beta multiplier's resistor moved from 0.75 kohm of rppd and
+   2.3 kohm of rsil to 1.6 kohm and 1.4 kohm, which holds more of the core
+   current at 85 C (datasheet, gain budget at ss_hot). It took 10 mV of M1's
+   margin at ss_hot, which is why the mix stops there.
+
+   The margins after the fix are in the datasheet's headroom table
+   (``make headroom``, schematic). Every device keeps at least 52 mV at the
+   four corners and at ff, 1.08 V, 85 C. The replica ratio error is at most
+   4.8 % on the extracted core (``signoff run signoff/lna_cascode.toml``),
+   against 10 % allowed.
 
 Attempts not kept
    Three other ways were tried on copies of the netlists (exploratory
@@ -45,14 +50,14 @@ Attempts not kept
      says.
    - A shunt regulator on G2 (a diode stack from G2 to VSS fed from VDD
      through a resistor) that lowers G2 and XB at 1.32 V. It reached 50 mV
-     everywhere only with M2 widened to 20 instances of 8 fingers, which
-     added 0.17 pF at D and cost 1.6 dB of S21 at ss_hot after Ld was
+     everywhere only with M2 widened to 20 instances of 8 fingers, whose
+     drain capacitance detunes the tank and cost 1.6 dB of S21 at ss_hot after Ld was
      retuned, against a budget of less than 1 dB.
    - The same regulator with M2 at its present size reached 32 mV at best.
 
 Still open
    At the passives-opposite crossing ss_cold_bcs (ss, 1.08 V, -40 C, res and
-   cap at bcs) M1 keeps only a few mV above VDSAT. There the bcs resistors
+   cap at bcs) M1 keeps only 30.6 mV above VDSAT. There the bcs resistors
    raise the bias current by about a third, and X = VDD - VGS(M2) at 1.08 V
    leaves M1 no room. Only a wider M2 would help, at the cost in gain above.
    The amplifier still meets its rows there (``make crossings``).

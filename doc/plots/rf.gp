@@ -12,7 +12,7 @@ set object 1 rect from 5.725, graph 0 to 5.925, graph 1 fc rgb "#e8e8e8" behind
 
 # S-parameters across the band
 set output 'doc/plots/sparam_tt.png'
-set title 'S-parameters at tt, 1.2 V, 27 C (schematic)'
+set title 'S-parameters at tt, 1.2 V, 27 C (extracted core)'
 set xlabel 'frequency (GHz)'
 set ylabel 'dB'
 set xrange [4:8]
@@ -24,7 +24,7 @@ plot run.'/rf_sp.dat' skip 1 using ($1/1e9):(db($4,$5)) with lines lw 2 title 'S
 
 # noise figure across the band
 set output 'doc/plots/nf_tt.png'
-set title 'Noise figure at tt, 1.2 V, 27 C (schematic)'
+set title 'Noise figure at tt, 1.2 V, 27 C (extracted core)'
 set xrange [5.7:5.95]
 set yrange [0:4]
 set ylabel 'NF (dB)'
