@@ -49,51 +49,39 @@ size:
 	tclsh scripts/size_lna.tcl -ft_log build/ft/ft.log -n_m1 20 -ld_nh 1.8 -cextra_ff 80 -cwire_ff 25 -cpad_ff 60
 
 # ------------------------------------------------------------------------------
-# bias layout
+# layouts of the core and the bias
 # ------------------------------------------------------------------------------
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PHONY: layout layout_rules layout_plots
 
-layout: build/layout/lna_bias.gds
+layout: build/layout/lna_bias.gds build/layout/lna_cascode.gds
 
 # Magic runs in a folder of its own, because writeall drops every generated
 # cell into the working folder, and it exits 0 after a script error.
-build/layout/lna_bias.gds: layout/lna_bias.tcl layout/resistor_layers.py
-	rm -rf build/layout/lna_bias build/layout/lna_bias_magic.gds build/layout/lna_bias.resistors $@
-	mkdir -p build/layout/lna_bias
-	cd build/layout/lna_bias && magic -dnull -noconsole -rcfile $(MAGICRC) \
-	    $(CURDIR)/layout/lna_bias.tcl > magic.log 2>&1 < /dev/null
-	@grep -q "^lna_bias.tcl: done" build/layout/lna_bias/magic.log || \
-	    { grep -n "Error" build/layout/lna_bias/magic.log; echo "magic failed, see build/layout/lna_bias/magic.log"; exit 1; }
-	klayout -b -r layout/resistor_layers.py -rd source=build/layout/lna_bias_magic.gds \
-	    -rd boxes=build/layout/lna_bias.resistors -rd target=$@
+build/layout/%.gds: layout/%.tcl layout/resistor_layers.py
+	rm -rf build/layout/$* build/layout/$*_magic.gds build/layout/$*.resistors $@
+	mkdir -p build/layout/$*
+	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) \
+	    $(CURDIR)/layout/$*.tcl > magic.log 2>&1 < /dev/null
+	@grep -q "^$*.tcl: done" build/layout/$*/magic.log || \
+	    { grep -n "Error" build/layout/$*/magic.log; echo "magic failed, see build/layout/$*/magic.log"; exit 1; }
+	klayout -b -r layout/resistor_layers.py -rd source=build/layout/$*_magic.gds \
+	    -rd boxes=build/layout/$*.resistors -rd target=$@
 
 # LU.b and the wide-line spacing rules, measured by the project's own script
 layout_rules: build/layout/lna_bias.gds build/layout/lna_cascode.gds
 	tclsh scripts/layout_rules.tcl build/layout/lna_bias.gds build/layout/lna_cascode.gds
 
-layout_plots: doc/plots/layout_lna_bias.png
+layout_plots: doc/plots/layout_lna_bias.png doc/plots/layout_lna_cascode.png
 
-doc/plots/layout_lna_bias.png: build/layout/lna_bias.gds layout/plot_layout.py
-	$(PYTHON_EXE) layout/plot_layout.py build/layout/lna_bias.gds $@
+doc/plots/layout_%.png: build/layout/%.gds layout/plot_layout.py
+	$(PYTHON_EXE) layout/plot_layout.py $< $@
 
 # ------------------------------------------------------------------------------
-# cascode core layout and its merged extraction
+# merged extraction of the cascode core
 # ------------------------------------------------------------------------------
 .PHONY: ft_extracted
-
-layout: build/layout/lna_cascode.gds
-
-build/layout/lna_cascode.gds: layout/lna_cascode.tcl layout/resistor_layers.py
-	rm -rf build/layout/lna_cascode build/layout/lna_cascode_magic.gds build/layout/lna_cascode.resistors $@
-	mkdir -p build/layout/lna_cascode
-	cd build/layout/lna_cascode && magic -dnull -noconsole -rcfile $(MAGICRC) \
-	    $(CURDIR)/layout/lna_cascode.tcl > magic.log 2>&1 < /dev/null
-	@grep -q "^lna_cascode.tcl: done" build/layout/lna_cascode/magic.log || \
-	    { grep -n "Error" build/layout/lna_cascode/magic.log; echo "magic failed, see build/layout/lna_cascode/magic.log"; exit 1; }
-	klayout -b -r layout/resistor_layers.py -rd source=build/layout/lna_cascode_magic.gds \
-	    -rd boxes=build/layout/lna_cascode.resistors -rd target=$@
 
 # Magic's flat extraction goes to a folder of its own: once the configuration
 # names its own netlist, signoff extract writes that one to build/extracted.
@@ -104,11 +92,6 @@ build/extracted/lna_cascode_merged.spice: build/extracted/magic/lna_cascode.spic
         build/netlist/lna_cascode.spice scripts/merge_fingers.tcl
 	tclsh scripts/merge_fingers.tcl build/extracted/magic/lna_cascode.spice \
 	    build/netlist/lna_cascode.spice $@
-
-layout_plots: doc/plots/layout_lna_cascode.png
-
-doc/plots/layout_lna_cascode.png: build/layout/lna_cascode.gds layout/plot_layout.py
-	$(PYTHON_EXE) layout/plot_layout.py build/layout/lna_cascode.gds $@
 
 # Gate resistance and fT of the M1 array from the schematic, the merged and
 # Magic's finger-by-finger netlist (not run in CI)
