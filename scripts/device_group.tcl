@@ -37,7 +37,7 @@ proc device_group::subcircuit {path name drain gate source bulk args} {
     set out [list ".subckt $name d g s b"]
     set number 0
     set capacitors {}
-    foreach line [merge_fingers::lines $path] {
+    foreach line [measure::netlist_lines $path] {
         incr number
         set device [merge_fingers::mos $line "$path, line $number"]
         if {$device eq ""} {

@@ -47,6 +47,26 @@ proc measure::lines {path} {
     return $kept
 }
 
+# Cards of a SPICE netlist: continuation lines joined, '*' comments dropped
+proc measure::netlist_lines {path} {
+    set result {}
+    foreach line [measure::lines $path] {
+        if {[string index $line 0] eq "*"} continue
+        if {[string index $line 0] eq "+"} {
+            if {[llength $result] == 0} {
+                error "$path: continuation before any line"
+            }
+            lset result end "[lindex $result end] [string range $line 1 end]"
+            continue
+        }
+        lappend result $line
+    }
+    if {[llength $result] == 0} {
+        error "$path is empty"
+    }
+    return $result
+}
+
 # One line of exactly count numbers
 proc measure::record {path count} {
     set rows [measure::lines $path]

@@ -12,6 +12,8 @@
 # equally, because the model takes given values as totals of the device.
 # Shorted dummies, passives and every wiring capacitance pass unchanged.
 
+source [file join [file dirname [file normalize [info script]]] measure.tcl]
+
 namespace eval merge_fingers {
     variable mos_models {sg13_lv_nmos sg13_lv_pmos sg13_hv_nmos sg13_hv_pmos}
     variable suffixes {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15 a 1e-18}
@@ -39,34 +41,6 @@ proc merge_fingers::number {text where} {
         error "$where: '$text' has an unknown suffix"
     }
     return [expr {double($mantissa) * $scale}]
-}
-
-# Lines of a netlist with continuations joined; comments and blanks dropped
-proc merge_fingers::lines {path} {
-    if {![file isfile $path]} {
-        error "$path is missing"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-
-    set result {}
-    foreach line [split $text \n] {
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "*"} continue
-        if {[string index $line 0] eq "+"} {
-            if {[llength $result] == 0} {
-                error "$path: continuation before any line"
-            }
-            lset result end "[lindex $result end] [string range $line 1 end]"
-            continue
-        }
-        lappend result $line
-    }
-    if {[llength $result] == 0} {
-        error "$path is empty"
-    }
-    return $result
 }
 
 # key=value words after the model name, as a dict with lower-case keys
@@ -149,7 +123,7 @@ proc merge_fingers::read_extracted {path} {
     set kept {}
     set ended 0
     set number 0
-    foreach line [lines $path] {
+    foreach line [measure::netlist_lines $path] {
         incr number
         set where "$path, line $number"
         set first [string tolower [lindex [regexp -all -inline {\S+} $line] 0]]
@@ -220,7 +194,7 @@ proc merge_fingers::read_schematic {path} {
     set groups [dict create]
     set number 0
     set inside 0
-    foreach line [lines $path] {
+    foreach line [measure::netlist_lines $path] {
         incr number
         set first [string tolower [lindex [regexp -all -inline {\S+} $line] 0]]
         if {$first eq ".subckt"} { set inside 1; continue }

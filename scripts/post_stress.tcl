@@ -18,14 +18,7 @@ namespace eval stress {
 # Cards of one subcircuit, continuation lines joined: a dict of its pins and
 # its cards.
 proc stress::subckt {path name} {
-    set rows {}
-    foreach line [measure::lines $path] {
-        if {[string index $line 0] eq "+" && [llength $rows] > 0} {
-            lset rows end "[lindex $rows end] [string range $line 1 end]"
-        } elseif {[string index $line 0] ne "*"} {
-            lappend rows $line
-        }
-    }
+    set rows [measure::netlist_lines $path]
     set start -1
     set index 0
     foreach row $rows {
