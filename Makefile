@@ -35,7 +35,7 @@ table: netlist
 
 # datasheet plots, committed as PNG
 plots: table
-	gnuplot -e "run='build/signoff/lna.sim.rf/spec/rf/tt'" doc/plots/rf.gp
+	gnuplot -e "run='build/signoff/lna.sim.rf/spec/rf/tt'; corner='tt'" doc/plots/rf.gp
 
 # ------------------------------------------------------------------------------
 # fT of one M1 instance and the sizing that follows from it
@@ -143,6 +143,70 @@ crossings: netlist layout build/extracted/lna_cascode_merged.spice
 	    { echo "build/crossings/summary.txt: expected 12 bench lines"; exit 1; }
 
 # ------------------------------------------------------------------------------
+# Touchstone files and corner plots (not run in CI)
+# ------------------------------------------------------------------------------
+.PHONY: touchstone plots_corners stability_plot wake_plot
+
+EXTRACTED := netlist layout build/extracted/lna_cascode_merged.spice
+RF_RUN    := build/signoff/lna.sim.rf/spec/rf
+WAKE_RUN  := build/signoff/crossings.sim.wake_plot/spec/wake_plot/tt
+
+# signoff sim empties the rf folder of every corner on each run, so every
+# file is taken from its run before the next corner starts. The check wants
+# the option line, nine numbers a line at rising frequency, as many points as
+# rf_sp.dat and S21 at 5.9 GHz within 2 mdB of the figure the bench prints.
+# A row that fails at a corner does not stop the files, but a run that
+# printed no s21_5g9_db does.
+touchstone: $(EXTRACTED)
+	@mkdir -p build/touchstone
+	@for corner in $(CORNERS); do \
+	    rm -f build/touchstone/lna_$$corner.s2p; \
+	    signoff sim signoff/lna.toml rf --corner $$corner --samples 0 > build/touchstone/rf_$$corner.log; \
+	    sed -n 1p build/touchstone/rf_$$corner.log; \
+	    cp $(RF_RUN)/$$corner/rf.s2p build/touchstone/lna_$$corner.s2p || exit 1; \
+	    points=$$(($$(wc -l < $(RF_RUN)/$$corner/rf_sp.dat) - 1)); \
+	    figure=$$(sed -n "s/^rf $$corner: .*s21_5g9_db=\([-0-9.]*\).*/\1/p" build/touchstone/rf_$$corner.log); \
+	    awk -v points=$$points -v figure="$$figure" ' \
+	        /^!/ { next } \
+	        /^#/ { if (options++ || $$0 != "# Hz S RI R 50") bad = "option line " $$0; next } \
+	        { \
+	            if (!options) bad = "data before the option line"; \
+	            if (NF != 9) bad = "line " FNR " has " NF " fields"; \
+	            for (i = 1; i <= NF; i++) if ($$i !~ /^[-+]?[0-9]+\.[0-9]+e[-+][0-9]+$$/) bad = "line " FNR ": " $$i; \
+	            if (rows && $$1 <= last) bad = "frequency falls at line " FNR; \
+	            last = $$1; rows++; \
+	            if ($$1 == 5.9e9) s21 = 10 * log(($$4)^2 + ($$5)^2) / log(10); \
+	        } \
+	        END { \
+	            if (bad == "" && rows != points) bad = rows + 0 " points, rf_sp.dat has " points; \
+	            if (bad == "" && s21 == "") bad = "no point at 5.9 GHz"; \
+	            if (bad == "" && (figure == "" || (s21 - figure)^2 > 4e-6)) \
+	                bad = sprintf("S21 %.4f dB at 5.9 GHz, the bench prints s21_5g9_db = %s", s21, figure); \
+	            if (bad != "") { print FILENAME ": " bad; exit 1 } \
+	            printf "%s: %d points, S21 %.3f dB at 5.9 GHz\n", FILENAME, rows, s21; \
+	        }' build/touchstone/lna_$$corner.s2p || exit 1; \
+	done
+
+# S-parameters and noise figure at the corner of least S21 and largest NF
+plots_corners: $(EXTRACTED)
+	signoff sim signoff/lna.toml rf --corner ss_hot --samples 0
+	gnuplot -e "run='$(RF_RUN)/ss_hot'; corner='ss_hot'" doc/plots/rf.gp
+
+# K and |delta| at tt and at ff_cold, the corner of least K
+stability_plot: $(EXTRACTED)
+	@mkdir -p build/plots
+	for corner in tt ff_cold; do \
+	    signoff sim signoff/lna.toml rf --corner $$corner --samples 0 || exit 1; \
+	    tclsh scripts/stability_curve.tcl $(RF_RUN)/$$corner build/plots/stability_$$corner.dat || exit 1; \
+	done
+	gnuplot -e "tt='build/plots/stability_tt.dat'; ff_cold='build/plots/stability_ff_cold.dat'" doc/plots/stability.gp
+
+# supply current and output envelope from EN, about 15 minutes at tt
+wake_plot: $(EXTRACTED)
+	signoff sim $(CROSSINGS) wake_plot --corner tt --samples 0
+	gnuplot -e "run='$(WAKE_RUN)'" doc/plots/wake.gp
+
+# ------------------------------------------------------------------------------
 # tests and sign-off
 # ------------------------------------------------------------------------------
 test: tcltest size layout_rules signoff
@@ -190,3 +254,19 @@ ind_q10_plot:
 	@mkdir -p build/ind_q10
 	cd build/ind_q10 && ngspice -b ../../benches/ind_q10_q.sp > ind_q10_q.log
 	gnuplot -e "data='build/ind_q10/ind_q10_q.dat'" doc/plots/ind_q10_q.gp
+
+# ------------------------------------------------------------------------------
+# input power sweep of the real-number model (not run in CI)
+# ------------------------------------------------------------------------------
+.PHONY: model_sweep
+
+MODEL_PARAMS := build/signoff/lna.sim.model/spec/model/tt
+
+# compression and two-tone plots from the model at tt, committed as PNG
+model_sweep: netlist
+	signoff sim signoff/lna.toml model --corner tt --samples 0
+	@mkdir -p build/model_sweep
+	iverilog -g2012 -I $(MODEL_PARAMS) -I model -s lna_rnm_sweep -o build/model_sweep/sweep.vvp \
+	    model/lna_rnm.sv model/lna_rnm_sweep.sv
+	vvp -n build/model_sweep/sweep.vvp +run=build/model_sweep
+	gnuplot -e "run='build/model_sweep'" doc/plots/model.gp

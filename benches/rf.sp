@@ -43,6 +43,8 @@ set wr_vecnames
 
 sp lin 797 0.1e9 20e9
 wrdata rf_sp.dat S_1_1 S_2_1 S_1_2 S_2_2
+let Rbase = 50
+wrs2p rf.s2p
 
 noise v(rfout_b) Vsrc lin 21 5.725e9 5.925e9
 setplot noise1

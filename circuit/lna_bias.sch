@@ -82,9 +82,9 @@ N 600 -130 600 -170 {}
 N 600 -70 600 -30 {}
 C {lab_pin.sym} 600 -170 0 1 {name=l25 lab=VB}
 C {lab_pin.sym} 600 -30 0 1 {name=l26 lab=VSS}
-T {24 kohm at tt, 21 kohm at bcs and -40 C,
+T {31 kohm at tt, 21 kohm at bcs and 85 C,
 the gate noise share needs 20 kohm} 880 -250 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 900 -100 0 0 {name=RB w=0.5e-6 l=7.4e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 900 -100 0 0 {name=RB w=0.5e-6 l=9.6e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 N 900 -130 900 -170 {}
 N 900 -70 900 -30 {}
 C {lab_pin.sym} 900 -170 0 1 {name=l27 lab=VB}

@@ -73,8 +73,11 @@ test or run that covers it now.
      - A tank simulated without the cascode's output capacitance puts the
        model's resonance near 6.3 GHz.
      - serious
-     - The model's tank parameters will be taken with the cascode attached.
-     - not yet covered: the model is listed in signoff/pending.
+     - The model's tank is taken as the transimpedance from a test current
+       at the drain to the loaded output, with the biased cascode and the
+       input network attached (benches/model_blocks.sp).
+     - row model at every corner (model bench of signoff/lna.toml, which
+       compares the model's S21 at 5.9 GHz with the transistors').
    * - DR8
      - A noisy 50 ohm load adds about 0.15 dB to the measured NF.
      - minor
@@ -185,8 +188,11 @@ reason, and the last column names the test or run that covers it now.
      - The gate-feed rhigh fell to 17.9 kohm at ff_cold, below the 20 kohm
        of the noise budget.
      - minor
-     - RB is 7.4 um long, 21.3 kohm at ff_cold.
-     - bias bench prints rb_kohm at every corner (signoff/lna_bias.toml).
+     - RB is 9.6 um long, 27.5 kohm at ff_cold and 21.1 kohm at the
+       crossing ff, 1.08 V, 85 C with bcs resistors, the least of every
+       corner and crossing.
+     - bias bench prints rb_kohm at every corner (signoff/lna_bias.toml) and
+       at the crossings (``make crossings``).
    * - RV5
      - One wake run took about 6 minutes at a fixed 10 ps step, which set the
        time of CI.

@@ -25,7 +25,7 @@ set size(MN5)   {w 1    l 0.5   ng 1}
 set size(MN6)   {w 0.5  l 0.13  ng 1}
 set size(MN7)   {w 1    l 0.13  ng 1}
 set size(MN8)   {w 1    l 0.13  ng 1}
-set size(RB)    {w 0.5  l 7.4}
+set size(RB)    {w 0.5  l 9.6}
 set size(R1)    {w 2    l 12.5}
 set size(R1B)   {w 0.5  l 9.6   segments 10}
 set size(CB)    {w 36   l 36}

@@ -1,0 +1,65 @@
+# ------------------------------------------------------------------------------
+# stability_curve.tcl  --  Rollett K and |delta| against frequency
+# ------------------------------------------------------------------------------
+source [file join [file dirname [file normalize [info script]]] measure.tcl]
+
+namespace eval stability {}
+
+# Rows of frequency, K and |delta| from the S-parameter table of the rf bench
+proc stability::curve {path} {
+    set sp [measure::table $path frequency {
+        S_1_1 complex  S_2_1 complex  S_1_2 complex  S_2_2 complex
+    }]
+    set rows {}
+    foreach f [dict get $sp frequency] s11 [dict get $sp S_1_1] s21 [dict get $sp S_2_1] \
+            s12 [dict get $sp S_1_2] s22 [dict get $sp S_2_2] {
+        set k [measure::rollett_k $s11 $s21 $s12 $s22]
+        set delta [measure::cabs [measure::delta $s11 $s21 $s12 $s22]]
+        lappend rows [list $f $k $delta]
+    }
+    return $rows
+}
+
+# Row of the least K
+proc stability::least {rows} {
+    set least [lindex $rows 0]
+    foreach row $rows {
+        if {[lindex $row 1] < [lindex $least 1]} {
+            set least $row
+        }
+    }
+    return $least
+}
+
+proc stability::write {rows source target} {
+    lassign [stability::least $rows] f_least k_least
+    set delta_max [measure::largest [lmap row $rows { lindex $row 2 }]]
+    set lines [list \
+        "# Rollett K and |delta| of $source" \
+        [format "# least K %.4g at %.4g GHz, largest |delta| %.4g" $k_least [expr {$f_least / 1e9}] $delta_max] \
+        [format "# %-12s %-12s %s" frequency_ghz k delta]]
+    foreach row $rows {
+        lassign $row f k delta
+        lappend lines [format "%-14.6g %-12.6g %.6g" [expr {$f / 1e9}] $k $delta]
+    }
+
+    # whole file at once, so a failed run leaves no partial table
+    set channel [open $target w]
+    puts $channel [join $lines \n]
+    close $channel
+    return [lindex $lines 1]
+}
+
+if {[info exists ::argv0] && [file tail $::argv0] eq [file tail [info script]]} {
+    if {[llength $argv] != 2} {
+        puts stderr "usage: tclsh stability_curve.tcl RF_RUN_FOLDER TABLE"
+        exit 2
+    }
+    lassign $argv dir target
+    set source [file join $dir rf_sp.dat]
+    if {[catch {stability::write [stability::curve $source] $source $target} summary]} {
+        puts stderr "stability_curve: $summary"
+        exit 1
+    }
+    puts "$target: [string range $summary 2 end]"
+}

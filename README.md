@@ -7,7 +7,9 @@ in 180nm Technology for WiMAX Applications" (section "Cascode Common Source
 Amplifier"), ported from 180 nm CMOS at 1 V to the sg13_lv devices. This
 release draws the core (the cascode pair with its replica and decoupling, and
 the bias) in Magic, and every bench simulates the extracted core at every
-corner. The inductors, Cin, C1 and C2 stay off the core.
+corner. The inductors, Cin, C1 and C2 stay off the core. A real-number
+SystemVerilog model of the whole amplifier, with parameters taken from block
+simulations at each corner, serves the receiver's system simulations.
 
 ## Block diagram
 
@@ -21,7 +23,7 @@ corner. The inductors, Cin, C1 and C2 stay off the core.
                   |          S        replica MB + MBC, MBC gate on           23 ohm + 2.5 nH
                   |          Ls       VB + 0.6 (VDD - VB)                      VSS
                   |          VSS
-                  +-- RB 24 kohm -- VB (replica current 0.25 mA) -- lna_bias (drawn)
+                  +-- RB 31 kohm -- VB (replica current 0.25 mA) -- lna_bias (drawn)
                   |                                                   |
                  gate clamp to VSS while EN is low                    EN
 ```
@@ -38,23 +40,83 @@ and a spiral's loss over frequency. `layout/lna_cascode.tcl` and
 The table gives each row of the specification at tt (1.2 V, 27 C) with its
 limit, from the extracted lna_cascode and lna_bias with lna_match and lna_tank
 as schematics. All figures come from one `signoff run signoff/lna.toml` of
-`make test` (benches rf, iip3 and wake). The datasheet, `doc/datasheet.rst`,
+`make test` (benches rf, iip3, wake and model). The datasheet,
+`doc/datasheet.rst`, gives every corner.
+
+| Figure                              | tt value (extracted) | Limit            |
+|-------------------------------------|---------------------:|------------------|
+| S21, least in band                  | 13.52 dB             | at least 11 dB   |
+| S11, largest in band                | -10.64 dB            | at most -8 dB    |
+| NF, largest in band                 | 1.76 dB              | at most 4.0 dB   |
+| Rollett K, 0.1 to 20 GHz            | 1.164                | above 1          |
+| \|delta\|, 0.1 to 20 GHz            | 0.822                | below 1          |
+| IIP3, 5.775 and 5.875 GHz           | -6.08 dBm            | at least -10 dBm |
+| Transient gain at 5.825 GHz         | 13.61 dB             | at least 11 dB   |
+| Enable to settled current           | 413 ns               | at most 1000 ns  |
+| Supply power                        | 8.95 mW              | at most 14 mW    |
+| Model S21 against transistors, 5.9 GHz | 0.033 dB          | at most 0.5 dB   |
+
+The real-number model agrees with the transistors' S21 at 5.9 GHz within
+0.09 dB at every corner (0.086 dB at ss_hot). `signoff/pending` lists what is
+still unmet, and CI prints it.
+
+## Real-number model
+
+`model/lna_rnm.sv` (module `lna_rnm`) is the LNA for the receiver's system
+simulations in SystemVerilog. Its ports carry the complex envelope about
+5.825 GHz as real in-phase and quadrature parts, in peak volts at 50 ohm. The
+input is the incident wave at RFIN (half the source voltage), and the output
+is the voltage across the 50 ohm load, so the ratio of the two is S21. The
+model contains the input and tank resonances as lowpass equivalents, a cubic
+set by IIP3 and held at its peak above it, input-referred noise from NF over
+the simulated bandwidth (1 / STEP_PS), and the wake-up after EN. Its
+equations are described in section 6 of the datasheet.
+
+| Port      | Direction | Type  | Description                                   |
+|-----------|-----------|-------|-----------------------------------------------|
+| `rfin_i`  | input     | real  | incident wave at RFIN, in-phase part (V)      |
+| `rfin_q`  | input     | real  | incident wave at RFIN, quadrature part (V)    |
+| `en`      | input     | logic | enable, high is on                            |
+| `rfout_i` | output    | real  | wave into the 50 ohm load, in-phase part (V)  |
+| `rfout_q` | output    | real  | wave into the 50 ohm load, quadrature part (V)|
+
+The parameters come from block simulations at each corner (model bench of
+`signoff/lna.toml`, extracted core). The tt column is below, and the datasheet
 gives every corner.
 
-| Figure                        | tt value   | Limit            |
-|-------------------------------|-----------:|------------------|
-| S21, least in band            | 13.52 dB   | at least 11 dB   |
-| S11, largest in band          | -10.65 dB  | at most -8 dB    |
-| NF, largest in band           | 1.77 dB    | at most 4.0 dB   |
-| Rollett K, 0.1 to 20 GHz      | 1.165      | above 1          |
-| \|delta\|, 0.1 to 20 GHz      | 0.822      | below 1          |
-| IIP3, 5.775 and 5.875 GHz     | -6.08 dBm  | at least -10 dBm |
-| Transient gain at 5.825 GHz   | 13.60 dB   | at least 11 dB   |
-| Enable to settled current     | 323 ns     | at most 1000 ns  |
-| Supply power                  | 8.95 mW    | at most 14 mW    |
+| Parameter   | tt value   | Meaning                                        |
+|-------------|-----------:|------------------------------------------------|
+| `FC_HZ`     | 5.825e9    | carrier of the envelope                        |
+| `STEP_PS`   | 10         | sample step, sets the noise bandwidth          |
+| `GAIN_DB`   | 13.686     | \|S21\| at the carrier (dB)                    |
+| `F_IN_HZ`   | 5.2461e9   | input resonance, match with M1                 |
+| `Q_IN`      | 1.210      | its Q                                          |
+| `F_TANK_HZ` | 5.8034e9   | drain tank with the cascode attached           |
+| `Q_TANK`    | 3.735      | its Q                                          |
+| `IIP3_DBM`  | -6.081     | input IIP3 (dBm)                               |
+| `NF_DB`     | 1.737      | noise figure at the carrier (dB)               |
+| `DELAY_NS`  | 115.4      | EN rising to the start of the gain             |
+| `TAU_NS`    | 95.7       | time constant of the wake-up                   |
+| `SEED`      | 1          | seed of the noise generator                    |
 
-The real-number model is not built yet, so its row, and the fault that must
-move a figure of the model, are listed in `signoff/pending`, which CI prints.
+An instance at tt in a receiver testbench:
+
+```systemverilog
+lna_rnm #(
+    .GAIN_DB  (13.686),  .F_IN_HZ  (5.2461e9), .Q_IN  (1.210),
+    .F_TANK_HZ(5.8034e9), .Q_TANK  (3.735),
+    .IIP3_DBM (-6.081),  .NF_DB    (1.737),
+    .DELAY_NS (115.4),   .TAU_NS   (95.7),     .SEED  (7)
+) lna (
+    .rfin_i (antenna_i), .rfin_q (antenna_q), .en (rx_enable),
+    .rfout_i(lna_out_i), .rfout_q(lna_out_q)
+);
+```
+
+`signoff sim signoff/lna.toml model --corner CORNER` writes the parameters of
+one corner as `lna_rnm_params.svh` in
+`build/signoff/lna.sim.model/spec/model/CORNER/`, which the model's own
+testbench (`model/lna_rnm_tb.sv`) includes. Compile with `iverilog -g2012`.
 
 ## Use
 
@@ -72,16 +134,22 @@ noise table. `make test` is the project's test command and what CI runs.
 | `make crossings`       | the rf, cascode and bias benches at the four crossings                        |
 | `make stability_sweep` | least K against the VSS return and the VDD bond wire at tt and ff_cold        |
 | `make ft_extracted`    | gate resistance and fT of the M1 array: schematic, merged and finger by finger |
+| `make model_sweep`     | compression and two-tone sweep of the model at tt, from -40 to 0 dBm          |
+| `make touchstone`      | one Touchstone file per corner from the rf bench, build/touchstone/lna_CORNER.s2p |
 | `make plots`, `make layout_plots`, `make ind_q10_plot` | the PNG plots in doc/plots                    |
 
-The last five targets are records outside CI. Their results are in the datasheet.
+The targets from `make headroom` on are records outside CI. Their results are
+in the datasheet.
 
 ## Tools
 
 The project needs `signoff`, the sign-off command installed on these machines.
 Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed is on the list in `signoff/pending`. The
-other tools are ngspice 45, xschem, Magic 8.3, KLayout, tclsh with tcllib and
-the IHP SG13G2 kit in $PDK_ROOT, all of which come with this kind of machine.
-`.ci/run` installs make, Tcl, tcllib and patch from Debian and fails if a tool
-is missing. gnuplot (Debian's gnuplot-nox) draws the plots and is not used in CI.
+other tools are ngspice 45, xschem, Magic 8.3, KLayout, tclsh with tcllib,
+Icarus Verilog 13 (iverilog -g2012) and the IHP SG13G2 kit in $PDK_ROOT, all
+of which come with this kind of machine. `.ci/run` installs make, Tcl, tcllib,
+patch and iverilog from Debian and fails if a tool is missing. Debian's Icarus
+Verilog is version 12, which PATH places after version 13. The model's
+testbench printed the same lines with both, with the tt parameters.
+gnuplot (Debian's gnuplot-nox) draws the plots and is not used in CI.
