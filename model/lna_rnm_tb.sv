@@ -156,6 +156,16 @@ module lna_rnm_tb;
         $display("%s %s: %s", pass ? "PASS" : "FAIL", name, detail);
     endtask
 
+    // output exactly zero at every sample for a while
+    task automatic stays_zero(input real time_ns, output bit zero);
+        zero = 1;
+        repeat (steps(time_ns, STEP_PS)) begin
+            advance(0);
+            if (rfout_i != 0.0 || rfout_q != 0.0)
+                zero = 0;
+        end
+    endtask
+
     initial begin : checks
         real    gain_db, band_db [0:2], band_expected [0:2], band_hz [0:2];
         real    t_rise, t_sample, t_half, final_amp, expected;
@@ -185,12 +195,7 @@ module lna_rnm_tb;
 
         // disabled
         set_tones(0.0, amplitude(SMALL_DBM), 0.0, 0.0);
-        zero_before = 1;
-        repeat (steps(50.0, STEP_PS)) begin
-            advance(0);
-            if (rfout_i != 0.0 || rfout_q != 0.0)
-                zero_before = 0;
-        end
+        stays_zero(50.0, zero_before);
 
         // wake-up from EN with the tone on
         en     = 1'b1;
@@ -291,12 +296,7 @@ module lna_rnm_tb;
 
         // disabled again
         en = 1'b0;
-        zero_after = 1;
-        repeat (steps(5.0, STEP_PS)) begin
-            advance(0);
-            if (rfout_i != 0.0 || rfout_q != 0.0)
-                zero_after = 0;
-        end
+        stays_zero(5.0, zero_after);
         pass_en   = zero_before && zero_after;
         detail_en = $sformatf("output %0s for 50 ns before EN rose and %0s from the first sample after EN fell",
                               zero_before ? "zero" : "not zero", zero_after ? "zero" : "not zero");

@@ -300,6 +300,25 @@ proc measure::delta {s11 s21 s12 s22} {
     measure::csub [measure::cmul $s11 $s22] [measure::cmul $s12 $s21]
 }
 
+# S-parameter table of the rf bench (its wrdata line)
+proc measure::sparameters {path} {
+    measure::table $path frequency {
+        S_1_1 complex  S_2_1 complex  S_1_2 complex  S_2_2 complex
+    }
+}
+
+# Rollett K and |delta| at every point of such a table
+proc measure::stability {sp} {
+    set k {}
+    set delta {}
+    foreach s11 [dict get $sp S_1_1] s21 [dict get $sp S_2_1] \
+            s12 [dict get $sp S_1_2] s22 [dict get $sp S_2_2] {
+        lappend k [measure::rollett_k $s11 $s21 $s12 $s22]
+        lappend delta [measure::cabs [measure::delta $s11 $s21 $s12 $s22]]
+    }
+    dict create k $k delta $delta
+}
+
 proc measure::rollett_k {s11 s21 s12 s22} {
     set loop [measure::cabs [measure::cmul $s12 $s21]]
     if {$loop == 0.0} {
@@ -379,6 +398,15 @@ proc measure::largest {values} {
 # ------------------------------------------------------------------------------
 # Two-tone intermodulation
 # ------------------------------------------------------------------------------
+# Harmonics of 25 MHz in the iip3 bench: tones at 231 and 235, IM3 products
+# at 227 and 239, as measure::intermodulation takes them
+namespace eval measure {
+    variable iip3_products {
+        lower {231 5.775e9} {227 5.675e9}
+        upper {235 5.875e9} {239 5.975e9}
+    }
+}
+
 proc measure::iip3 {pin p1 p3} {
     expr {$pin + ($p1 - $p3) / 2.0}
 }

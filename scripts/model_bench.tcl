@@ -268,21 +268,15 @@ proc model::run {} {
     set feed [expr {[measure::cabs [lindex [dict get $blocks feed] $near]] / [measure::cabs $product]}]
 
     # IIP3 by the iip3 bench's method, lower level only
-    set products {
-        lower {231 5.775e9} {227 5.675e9}
-        upper {235 5.875e9} {239 5.975e9}
-    }
     lassign [measure::record [file join $dir iip3_levels.txt] 2] pin_lo
-    set tones [measure::intermodulation [measure::fourier [file join $dir iip3_lo.four]] $pin_lo $products]
+    set tones [measure::intermodulation [measure::fourier [file join $dir iip3_lo.four]] $pin_lo $measure::iip3_products]
     set iip3 [dict get $tones [measure::worst_product $tones] iip3]
 
     # noise figure at the carrier, transistor S21 at 5.9 GHz
     set noise [measure::table [file join $dir rf_noise.dat] frequency { inoise_spectrum real }]
     set nf [measure::noise_figure [lindex [dict get $noise inoise_spectrum] \
         [measure::nearest [dict get $noise frequency] $carrier]]]
-    set sp [measure::table [file join $dir rf_sp.dat] frequency {
-        S_1_1 complex  S_2_1 complex  S_1_2 complex  S_2_2 complex
-    }]
+    set sp [measure::sparameters [file join $dir rf_sp.dat]]
     set at [measure::nearest [dict get $sp frequency] $compare]
     if {abs([lindex [dict get $sp frequency] $at] - $compare) > 1e6} {
         error "rf_sp.dat has no point at 5.9 GHz"

@@ -3,20 +3,14 @@
 # ------------------------------------------------------------------------------
 source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
-# Harmonics of 25 MHz: tones at 231 and 235, IM3 products at 227 and 239.
-set products {
-    lower {231 5.775e9} {227 5.675e9}
-    upper {235 5.875e9} {239 5.975e9}
-}
-
 measure::main post_iip3 {
     set dir [measure::run_dir $argv]
     lassign [measure::record [file join $dir iip3_levels.txt] 2] pin_lo pin_hi
     if {$pin_hi == $pin_lo} {
         error "both runs are at $pin_lo dBm"
     }
-    set lo [measure::intermodulation [measure::fourier [file join $dir iip3_lo.four]] $pin_lo $products]
-    set hi [measure::intermodulation [measure::fourier [file join $dir iip3_hi.four]] $pin_hi $products]
+    set lo [measure::intermodulation [measure::fourier [file join $dir iip3_lo.four]] $pin_lo $measure::iip3_products]
+    set hi [measure::intermodulation [measure::fourier [file join $dir iip3_hi.four]] $pin_hi $measure::iip3_products]
 
     set side [measure::worst_product $lo]
     set worst_hi [measure::worst_product $hi]

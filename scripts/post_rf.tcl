@@ -5,9 +5,7 @@ source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
 measure::main post_rf {
     set dir [measure::run_dir $argv]
-    set sp [measure::table [file join $dir rf_sp.dat] frequency {
-        S_1_1 complex  S_2_1 complex  S_1_2 complex  S_2_2 complex
-    }]
+    set sp [measure::sparameters [file join $dir rf_sp.dat]]
     set noise [measure::table [file join $dir rf_noise.dat] frequency {
         inoise_spectrum real
     }]
@@ -32,13 +30,9 @@ measure::main post_rf {
     set nf_min [measure::least $nf_band]
 
     # stability over the whole sweep
-    set k {}
-    set delta {}
-    foreach s11 [dict get $sp S_1_1] s21 [dict get $sp S_2_1] \
-            s12 [dict get $sp S_1_2] s22 [dict get $sp S_2_2] {
-        lappend k [measure::rollett_k $s11 $s21 $s12 $s22]
-        lappend delta [measure::cabs [measure::delta $s11 $s21 $s12 $s22]]
-    }
+    set stability [measure::stability $sp]
+    set k [dict get $stability k]
+    set delta [dict get $stability delta]
 
     measure::figure s21_min_db   %.3f $s21_min
     measure::figure s11_max_db   %.3f $s11_max

@@ -7,17 +7,11 @@ namespace eval stability {}
 
 # Rows of frequency, K and |delta| from the S-parameter table of the rf bench
 proc stability::curve {path} {
-    set sp [measure::table $path frequency {
-        S_1_1 complex  S_2_1 complex  S_1_2 complex  S_2_2 complex
-    }]
-    set rows {}
-    foreach f [dict get $sp frequency] s11 [dict get $sp S_1_1] s21 [dict get $sp S_2_1] \
-            s12 [dict get $sp S_1_2] s22 [dict get $sp S_2_2] {
-        set k [measure::rollett_k $s11 $s21 $s12 $s22]
-        set delta [measure::cabs [measure::delta $s11 $s21 $s12 $s22]]
-        lappend rows [list $f $k $delta]
+    set sp [measure::sparameters $path]
+    set stability [measure::stability $sp]
+    lmap f [dict get $sp frequency] k [dict get $stability k] delta [dict get $stability delta] {
+        list $f $k $delta
     }
-    return $rows
 }
 
 # Row of the least K
