@@ -8,7 +8,7 @@ export PDK := ihp-sg13g2
 
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 SPICEINIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit
-LEAVES := lna_match lna_cascode lna_bias lna_tank
+LEAVES := lna_cin lna_cascode lna_bias lna_output
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
 .PHONY: all netlist table size plots test tcltest signoff clean
@@ -21,7 +21,7 @@ all: netlist table
 netlist: $(NETLISTS)
 
 # xschem exits 1 without a netlist where HOME has no .xschem folder
-build/netlist/%.spice: circuit/%.sch circuit/%.sym circuit/ind_q10.sym circuit/ind_q10.spice
+build/netlist/%.spice: circuit/%.sch circuit/%.sym
 	@mkdir -p build/netlist "$(HOME)/.xschem"
 	XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/circuit xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	    --tcl 'set undo_type memory; set top_is_subckt 1' -o build/netlist $<
@@ -55,7 +55,8 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PHONY: layout layout_rules layout_plots
 
-layout: build/layout/lna_bias.gds build/layout/lna_cascode.gds
+layout: build/layout/lna_bias.gds build/layout/lna_cascode.gds build/layout/lna_output.gds \
+        build/layout/lna_cin.gds
 
 # Magic runs in a folder of its own, because writeall drops every generated
 # cell into the working folder, and it exits 0 after a script error.
@@ -70,10 +71,13 @@ build/layout/%.gds: layout/%.tcl layout/resistor_layers.py
 	    -rd boxes=build/layout/$*.resistors -rd target=$@
 
 # LU.b and the wide-line spacing rules, measured by the project's own script
-layout_rules: build/layout/lna_bias.gds build/layout/lna_cascode.gds
-	tclsh scripts/layout_rules.tcl build/layout/lna_bias.gds build/layout/lna_cascode.gds
+layout_rules: build/layout/lna_bias.gds build/layout/lna_cascode.gds build/layout/lna_output.gds \
+        build/layout/lna_cin.gds
+	tclsh scripts/layout_rules.tcl build/layout/lna_bias.gds build/layout/lna_cascode.gds \
+	    build/layout/lna_output.gds build/layout/lna_cin.gds
 
-layout_plots: doc/plots/layout_lna_bias.png doc/plots/layout_lna_cascode.png
+layout_plots: doc/plots/layout_lna_bias.png doc/plots/layout_lna_cascode.png \
+        doc/plots/layout_lna_output.png doc/plots/layout_lna_cin.png
 
 doc/plots/layout_%.png: build/layout/%.gds layout/plot_layout.py
 	$(PYTHON_EXE) layout/plot_layout.py $< $@
@@ -218,8 +222,10 @@ tcltest:
 signoff: netlist layout build/extracted/lna_cascode_merged.spice
 	@echo "open items (signoff/pending):"
 	@sed 's/^/  /' signoff/pending
+	signoff run signoff/lna_cin.toml
 	signoff run signoff/lna_cascode.toml
 	signoff run signoff/lna_bias.toml
+	signoff run signoff/lna_output.toml
 	signoff run signoff/lna.toml
 
 clean:
@@ -230,23 +236,29 @@ clean:
 # ------------------------------------------------------------------------------
 .PHONY: stability_sweep ind_q10_plot
 
-RETURNS := 0.05n 0.1n 0.2n 0.3n
-BONDS   := 0.5n 1n 2n
+RETURNS := 0.05n 0.1n 0.2n 0.3n 0.4n 0.5n
+BONDS   := 0.5n 2n
 
-# Least K of the rf bench for every VSS return and VDD bond wire, one run at
-# a time. signoff sim exits 1 where a row misses, which the large returns must
+# Least K of the rf bench for each ground return swept with the other at
+# 0.1 nH, for both swept together, and for the VDD bond wire, one run at a
+# time. signoff sim exits 1 where a row misses, which the large returns may
 # show, so the table is checked by its row count instead.
+STABILITY_CASES := $(sort $(foreach r,$(RETURNS),1n:$(r):0.1n 1n:0.1n:$(r) 1n:$(r):$(r))) \
+                   $(foreach b,$(BONDS),$(b):0.1n:0.1n)
+
 stability_sweep: netlist
 	@mkdir -p build/stability
-	for corner in tt ff_cold; do for bond in $(BONDS); do for return in $(RETURNS); do \
+	for corner in tt ff_cold; do for case in $(STABILITY_CASES); do \
+	    set -- $$(echo $$case | tr : ' '); \
 	    signoff sim signoff/lna.toml rf --corner $$corner --samples 0 \
-	        --at l_return=$$return --at l_bond=$$bond | sed -n 1p; \
-	done; done; done > build/stability/rf.log
-	@{ printf '%-8s %-8s %-8s %s\n' corner l_bond l_return k_min; \
-	  sed -n 's/^rf \([a-z_]*\) l_bond=\([0-9.]*n\) l_return=\([0-9.]*n\):.* k_min=\([-0-9.e]*\),.*/\1 \2 \3 \4/p' \
-	      build/stability/rf.log | awk '{ printf "%-8s %-8s %-8s %s\n", $$1, $$2, $$3, $$4 }'; \
+	        --at l_bond=$$1 --at l_return=$$2 --at l_return_o=$$3 | sed -n 1p; \
+	done; done > build/stability/rf.log
+	@{ printf '%-8s %-8s %-10s %-10s %s\n' corner l_bond l_return l_return_o k_min; \
+	  sed -n 's/^rf \([a-z_]*\) l_bond=\([0-9.]*n\) l_return=\([0-9.]*n\) l_return_o=\([0-9.]*n\):.* k_min=\([-0-9.e]*\),.*/\1 \2 \3 \4 \5/p' \
+	      build/stability/rf.log | awk '{ printf "%-8s %-8s %-10s %-10s %s\n", $$1, $$2, $$3, $$4, $$5 }'; \
 	} > build/stability/k_min.txt
-	@test $$(wc -l < build/stability/k_min.txt) -eq 25 || { echo "build/stability/k_min.txt: expected 24 rows"; exit 1; }
+	@test $$(wc -l < build/stability/k_min.txt) -eq $$((2 * $(words $(STABILITY_CASES)) + 1)) || \
+	    { echo "build/stability/k_min.txt: expected $$((2 * $(words $(STABILITY_CASES)))) rows"; exit 1; }
 	cat build/stability/k_min.txt
 
 # Q of ind_q10 from 0.1 to 20 GHz, committed as PNG

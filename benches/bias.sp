@@ -1,10 +1,11 @@
 * bias  --  lna_bias alone, loaded by its next stage, EN rising
 * ------------------------------------------------------------------------------
-* bias.sp  --  start-up and gate-feed resistance of the bias block
+* bias.sp  --  start-up, idle current and gate-feed resistance of the bias
 * ------------------------------------------------------------------------------
 
-* enable edge in ns (the run ends at 2100 ns)
-.param t_en   = 200
+* enable edge in ns (the run ends at 2100 ns). EN stays low for 400 ns, so
+* the idle current is read from 300 ns on, once the supply ramp has settled.
+.param t_en   = 400
 
 * supply ramps in 10 ns, through bond wire and ground return
 Vsup   vsup   0      pwl(0 0 10n {vdd})
@@ -18,17 +19,20 @@ Vref   vref   0      {vdd}
 Ven    ven    0      pwl(0 0 {t_en*1n} 0 {t_en*1n+1n} {vdd})
 Ren    ven    en     1k
 
-* block under test, its supply current read at its pin
+* block under test, its supply and VB currents read at its pins
 Vpin   vdd_a  vdd_dut  0
-Xdut   en  vb  g  vdd_dut  vss_a  lna_bias
+Xdut   en  vbp  g  enb  vdd_dut  vss_a  lna_bias
+Vvb    vbp  vb  0
 
 * ------------------------------------------------------------------------------
 * next stage as kit devices
 * ------------------------------------------------------------------------------
-* replica and its cascode as in lna_cascode, MBC's gate on the RA/RBB divider
-XMB    xb     vb     vss_a  vss_a  sg13_lv_nmos w=4u l=0.13u ng=2 rfmode=1
-XMBC   vb     g2b    xb     vss_a  sg13_lv_nmos w=20u l=0.13u ng=10 rfmode=1
-XRA    vdd_a  g2b    vss_a  rhigh w=0.5e-6 l=30e-6 b=0
+* replica and its cascode as in lna_cascode, MBC's gate on the RA/RBB divider,
+* whose header MPD is off while ENB is high
+XMB    xb     vb     vss_a  vss_a  sg13_lv_nmos w=6u l=0.13u ng=3 rfmode=1
+XMBC   vb     g2b    xb     vss_a  sg13_lv_nmos w=30u l=0.13u ng=15 rfmode=1
+XMPD   hdr    enb    vdd_a  vdd_a  sg13_lv_pmos w=2u l=0.13u ng=1
+XRA    hdr    g2b    vss_a  rhigh w=0.5e-6 l=30e-6 b=0
 XRBB   g2b    vb     vss_a  rhigh w=0.5e-6 l=46e-6 b=0
 
 * Cin as in lna_match, its far side on the 50 ohm source
@@ -71,7 +75,7 @@ XMS    dsense g  vss_a  vss_a  sg13_lv_nmos w=6u l=0.13u ng=3 rfmode=1
 Vsup2  vdd2   0      {vdd}
 Vvb2   vb2    0      0.6
 Vg2    g2f    0      0.55
-Xrb    vdd2   vb2  g2f  vdd2  0  lna_bias
+Xrb    vdd2   vb2  g2f  enb2  vdd2  0  lna_bias
 
 .options method=gear reltol=1e-4
 
@@ -87,7 +91,10 @@ tran 1n 2100n
 let i_sense = i(Vsense)
 let i_block = i(Vpin)
 let vdd_v = v(vref)[0]
+let i_vb = i(Vvb)
 wrdata bias_wave.dat v(en) i_sense i_block
+wrdata bias_vb.dat i_vb
 echo "$&vdd_v 0.375 2000 2100" > bias_info.txt
+echo "300 400" > bias_idle.txt
 .endc
 .end

@@ -5,12 +5,12 @@
 .include ../circuit/ind_q10.spice
 
 * replica design current, the same at every corner
-.param i_replica = 0.25m
+.param i_replica = 0.375m
 
 * active fingers, as in circuit/lna_cascode.sch (dummies excluded)
 .param m1_instances = 20
 .param m1_fingers   = 3
-.param mb_fingers   = 2
+.param mb_fingers   = 3
 .param n_ratio      = {m1_instances*m1_fingers/mb_fingers}
 .csparam n_ratio    = {n_ratio}
 
@@ -24,12 +24,13 @@ Rbw    vbw    vdd_a  0.5
 Lgnd   vss_a  vgnd   0.1n
 Rgnd   vgnd   0      0.1
 
-* replica current follows the supply ramp; G joined to VB, S to the VSS pin
+* replica current follows the supply ramp; G joined to VB, S to the VSS pin,
+* ENB low so that the divider's header is on
 Iref   0      vb     pwl(0 0 10n {i_replica})
 Vmvb   vb     vb_pin 0
 Vmd    d      d_pin  0
 XLd    vdd_a  d      vss_a  ind_q10 l={ld}
-Xdut   vb  vss_a  d_pin  vb_pin  vdd_a  vss_a  lna_cascode
+Xdut   vb  vss_a  d_pin  vb_pin  0  vdd_a  vss_a  vss_a  lna_cascode
 
 * the MOS models stop on the supply ramp with trapezoidal integration
 .options method=gear reltol=1e-4

@@ -3,6 +3,9 @@
 * model_blocks.sp  --  block responses behind the real-number model
 * ------------------------------------------------------------------------------
 .include ../circuit/lna.spice
+.include ../circuit/lna_match.spice
+.include ../circuit/lna_tank.spice
+.include pad.spice
 
 * ------------------------------------------------------------------------------
 * input stage: source on, drain held at AC ground
@@ -12,13 +15,16 @@ Lbw_a    vsup_a   vbw_a    1n
 Rbw_a    vbw_a    vdd_a    0.5
 Lgnd_a   vss_a    vgnd_a   0.1n
 Rgnd_a   vgnd_a   0        0.1
+Lgndo_a  vsso_a   vgndo_a  0.1n
+Rgndo_a  vgndo_a  0        0.1
 Ven_a    ven_a    0        {vdd}
 Ren_a    ven_a    en_a     1k
 
 Vsrc_a   vs_a     0        dc 0 ac 1
 Rsrc_a   vs_a     rfin_a   50
 Rload_a  rfout_a  0        50
-Xin      rfin_a   rfout_a  en_a  vdd_a  vss_a  lna
+Xin      rfin_a   rfout_a  en_a  vdd_a  vss_a  vsso_a  lna
+Xpad_a rfin_a  vdd_a  vss_a  rfin_pad
 
 * The short and the test current return to the board's ground, where the
 * load returns, so the shared VSS return stays inside both blocks.
@@ -33,12 +39,15 @@ Lbw_b    vsup_b   vbw_b    1n
 Rbw_b    vbw_b    vdd_b    0.5
 Lgnd_b   vss_b    vgnd_b   0.1n
 Rgnd_b   vgnd_b   0        0.1
+Lgndo_b  vsso_b   vgndo_b  0.1n
+Rgndo_b  vgndo_b  0        0.1
 Ven_b    ven_b    0        {vdd}
 Ren_b    ven_b    en_b     1k
 
 Rsrc_b   rfin_b   0        50
 Rload_b  rfout_b  0        50
-Xtank    rfin_b   rfout_b  en_b  vdd_b  vss_b  lna
+Xtank    rfin_b   rfout_b  en_b  vdd_b  vss_b  vsso_b  lna
+Xpad_b rfin_b  vdd_b  vss_b  rfin_pad
 Iinj     0        xtank.d  dc 0 ac 1
 
 .control

@@ -3,17 +3,23 @@
 * rf.sp  --  S-parameters, stability and noise figure of the LNA
 * ------------------------------------------------------------------------------
 .include ../circuit/lna.spice
+.include ../circuit/lna_match.spice
+.include ../circuit/lna_tank.spice
+.include pad.spice
 
-* bond wire and ground return, swept by the stability target
-.param l_bond   = 1n
-.param l_return = 0.1n
+* bond wire and ground returns, swept by the stability target
+.param l_bond     = 1n
+.param l_return   = 0.1n
+.param l_return_o = 0.1n
 
-* supply, bond wire and ground return
+* supply, bond wire and ground returns
 Vsup   vsup   0      {vdd}
 Lbw    vsup   vbw    {l_bond}
 Rbw    vbw    vdd_a  0.5
 Lgnd   vss_a  vgnd   {l_return}
 Rgnd   vgnd   0      0.1
+Lgndo  vsso_a vgndo  {l_return_o}
+Rgndo  vgndo  0      0.1
 
 * enable, held high
 Ven    ven    0      {vdd}
@@ -22,7 +28,8 @@ Ren    ven    en_a   1k
 * S-parameter copy
 Vport1 rfin_a   0  dc 0 ac 1 portnum=1 z0=50
 Vport2 rfout_a  0  dc 0 ac 0 portnum=2 z0=50
-Xsp    rfin_a  rfout_a  en_a  vdd_a  vss_a  lna
+Xsp    rfin_a  rfout_a  en_a  vdd_a  vss_a  vsso_a  lna
+Xpad_a rfin_a  vdd_a  vss_a  rfin_pad
 
 * noise copy, own supply, noiseless source and load
 Vsup2  vsup2  0      {vdd}
@@ -30,11 +37,14 @@ Lbw2   vsup2  vbw2   {l_bond}
 Rbw2   vbw2   vdd_b  0.5
 Lgnd2  vss_b  vgnd2  {l_return}
 Rgnd2  vgnd2  0      0.1
+Lgndo2 vsso_b vgndo2 {l_return_o}
+Rgndo2 vgndo2 0      0.1
 Ren2   ven    en_b   1k
 Vsrc   vs_b   0      dc 0 ac 1
 Rsrc   vs_b   rfin_b 50 noisy=0
 Rload  rfout_b 0     50 noisy=0
-Xnf    rfin_b  rfout_b  en_b  vdd_b  vss_b  lna
+Xnf    rfin_b  rfout_b  en_b  vdd_b  vss_b  vsso_b  lna
+Xpad_b rfin_b  vdd_b  vss_b  rfin_pad
 
 .control
 set num_threads=1

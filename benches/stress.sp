@@ -3,6 +3,9 @@
 * stress.sp  --  overstress of the core, EN high and low, up to 0 dBm
 * ------------------------------------------------------------------------------
 .include ../circuit/lna.spice
+.include ../circuit/lna_match.spice
+.include ../circuit/lna_tank.spice
+.include pad.spice
 
 * input levels, dBm, and the time spent at each
 .param p1 = -30
@@ -41,12 +44,14 @@
 * open-circuit amplitude of an available power p from 50 ohm
 .func amp(p) {sqrt(8*50*1e-3*pwr(10, p/10))}
 
-* supply through bond wire, ground return
+* supply through bond wire, ground returns
 Vsup   vsup   0      {vdd}
 Lbw    vsup   vbw    1n
 Rbw    vbw    vdd    0.5
 Lgnd   vss    vgnd   0.1n
 Rgnd   vgnd   0      0.1
+Lgndo  vsso   vgndo  0.1n
+Rgndo  vgndo  0      0.1
 
 * EN held from the start, so the bias is settled in the operating point
 Ven    ven    0      {en_on*vdd}
@@ -64,7 +69,8 @@ Ramp   amp    0      1meg
 Btone  vs     0      v = ({en_on} > 0.5 ? v(amp) : {amp(p_low)}) * sin(2*3.14159265*5.825e9*time)
 Rsrc   vs     rfin   50
 Rload  rfout  0      50
-Xdut   rfin  rfout  en  vdd  vss  lna
+Xdut   rfin  rfout  en  vdd  vss  vsso  lna
+Xpad   rfin  vdd  vss  rfin_pad
 
 * Gear completes the large-signal runs where trapezoidal stops
 .options method=gear
@@ -81,17 +87,17 @@ echo "$&info_t_step $&info_p_low $&info_t_low $&info_design" > stress_info.txt
 tran 2p $&stop_high 0 2p
 let i_supply = -i(Vsup)
 wrdata stress_high.dat i_supply v(vdd) v(vss) v(en) v(xdut.g) v(xdut.s) v(xdut.d) v(xdut.vb)
-+ v(xdut.xcascode.x) v(xdut.xcascode.g2) v(xdut.xcascode.g2b) v(xdut.xcascode.xb)
++ v(xdut.xcascode.x) v(xdut.xcascode.g2) v(xdut.xcascode.g2b) v(xdut.xcascode.xb) v(xdut.xcascode.header)
 + v(xdut.xbias.vn) v(xdut.xbias.vp) v(xdut.xbias.vr) v(xdut.xbias.start)
-+ v(xdut.xbias.done) v(xdut.xbias.kick) v(xdut.xbias.enb)
++ v(xdut.xbias.done) v(xdut.xbias.kick) v(xdut.enb)
 
 alterparam en_on = 0
 reset
 tran 2p $&stop_low 0 2p
 let i_supply = -i(Vsup)
 wrdata stress_low.dat i_supply v(vdd) v(vss) v(en) v(xdut.g) v(xdut.s) v(xdut.d) v(xdut.vb)
-+ v(xdut.xcascode.x) v(xdut.xcascode.g2) v(xdut.xcascode.g2b) v(xdut.xcascode.xb)
++ v(xdut.xcascode.x) v(xdut.xcascode.g2) v(xdut.xcascode.g2b) v(xdut.xcascode.xb) v(xdut.xcascode.header)
 + v(xdut.xbias.vn) v(xdut.xbias.vp) v(xdut.xbias.vr) v(xdut.xbias.start)
-+ v(xdut.xbias.done) v(xdut.xbias.kick) v(xdut.xbias.enb)
++ v(xdut.xbias.done) v(xdut.xbias.kick) v(xdut.enb)
 .endc
 .end

@@ -3,14 +3,17 @@
 * wake.sp  --  start-up from EN, supply power and transient gain
 * ------------------------------------------------------------------------------
 .include ../circuit/lna.spice
+.include ../circuit/lna_match.spice
+.include ../circuit/lna_tank.spice
+.include pad.spice
 
 * timing of the run, ns
 .param t_en      = 200
 .param t_tone    = 1950
 .param t_stop    = 2000
 .param pin_dbm   = -30
-* design current: 7.5 mA in M1 and M2 and 0.4 mA in the bias
-.param design_ma = 7.9
+* design current: 7.5 mA in M1 and M2 and 0.46 mA in the bias
+.param design_ma = 7.96
 .param amp       = {sqrt(8*50*1e-3*pwr(10, pin_dbm/10))}
 
 * the post script reads the same values
@@ -20,12 +23,14 @@
 .csparam info_t_stop    = {t_stop}
 .csparam stop_time      = {t_stop*1n}
 
-* supply ramps in 10 ns, through bond wire and ground return
+* supply ramps in 10 ns, through bond wire and ground returns
 Vsup   vsup   0      pwl(0 0 10n {vdd})
 Lbw    vsup   vbw    1n
 Rbw    vbw    vdd_a  0.5
 Lgnd   vss_a  vgnd   0.1n
 Rgnd   vgnd   0      0.1
+Lgndo  vsso_a vgndo  0.1n
+Rgndo  vgndo  0      0.1
 Vref   vref   0      {vdd}
 
 * enable rises with a 1 ns edge behind 1 kohm
@@ -36,7 +41,8 @@ Ren    ven    en     1k
 Vtone  vs     0      dc 0 sin(0 {amp} 5.825e9 {t_tone*1n})
 Rsrc   vs     rfin   50
 Rload  rfout  0      50
-Xdut   rfin  rfout  en  vdd_a  vss_a  lna
+Xdut   rfin  rfout  en  vdd_a  vss_a  vsso_a  lna
+Xpad   rfin  vdd_a  vss_a  rfin_pad
 
 * tran's tstep of 1 ns is also its largest step, so the start-up runs at
 * large steps. While the tone runs, the corners of this source are

@@ -3,6 +3,9 @@
 * wake_plot.sp  --  waveforms of the start-up for the wake plot
 * ------------------------------------------------------------------------------
 .include ../circuit/lna.spice
+.include ../circuit/lna_match.spice
+.include ../circuit/lna_tank.spice
+.include pad.spice
 
 * timing of the run, ns
 .param t_en    = 100
@@ -16,12 +19,14 @@
 .csparam info_pin_dbm = {pin_dbm}
 .csparam stop_time    = {t_stop*1n}
 
-* supply ramps in 10 ns, through bond wire and ground return
+* supply ramps in 10 ns, through bond wire and ground returns
 Vsup   vsup   0      pwl(0 0 10n {vdd})
 Lbw    vsup   vbw    1n
 Rbw    vbw    vdd_a  0.5
 Lgnd   vss_a  vgnd   0.1n
 Rgnd   vgnd   0      0.1
+Lgndo  vsso_a vgndo  0.1n
+Rgndo  vgndo  0      0.1
 Vref   vref   0      {vdd}
 
 * enable rises with a 1 ns edge behind 1 kohm
@@ -32,7 +37,8 @@ Ren    ven    en     1k
 Vtone  vs     0      dc 0 sin(0 {amp} 5.825e9)
 Rsrc   vs     rfin   50
 Rload  rfout  0      50
-Xdut   rfin  rfout  en  vdd_a  vss_a  lna
+Xdut   rfin  rfout  en  vdd_a  vss_a  vsso_a  lna
+Xpad   rfin  vdd_a  vss_a  rfin_pad
 
 .control
 set num_threads=1

@@ -1,17 +1,17 @@
 * ------------------------------------------------------------------------------
 * lna.spice  --  top cell of the 5.8 GHz cascode LNA
 * ------------------------------------------------------------------------------
-* Wire loads are estimates for the routes from the drawn core to the off-core
-* inductors and to the pads. VB runs only between lna_bias and lna_cascode,
-* which abut, so its wiring is in their extraction and has no load here.
+* Wire loads are estimates for the routes from the drawn core to the
+* inductors and to the pads. VB and ENB run only between lna_bias and
+* lna_cascode, which abut, so their wiring is in the extraction.
 
-.subckt lna RFIN RFOUT EN VDD VSS
+.subckt lna RFIN RFOUT EN VDD VSS VSSO
 
 * blocks
 Xmatch    RFIN  G      S    VSS             lna_match
-Xcascode  G     S      D    VB   VDD  VSS   lna_cascode
-Xbias     EN    VB     G    VDD  VSS        lna_bias
-Xtank     D     RFOUT  VDD  VSS             lna_tank
+Xcascode  G     S      D    VB   ENB  VDD  VSS  VSSO  lna_cascode
+Xbias     EN    VB     G    ENB  VDD  VSS        lna_bias
+Xtank     D     RFOUT  VDD  VSS  VSSO       lna_tank
 
 * wire loads
 Cw_rfin   RFIN   VSS  60f

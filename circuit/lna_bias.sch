@@ -10,8 +10,9 @@ lna_bias.sch  --  constant-gm bias, enable and gate clamp
 C {ipin.sym} -300 -560 0 0 {name=p1 lab=EN}
 C {iopin.sym} -300 -520 0 0 {name=p2 lab=VB}
 C {iopin.sym} -300 -480 0 0 {name=p3 lab=G}
-C {iopin.sym} -300 -440 0 0 {name=p4 lab=VDD}
-C {iopin.sym} -300 -400 0 0 {name=p5 lab=VSS}
+C {opin.sym} -300 -440 0 0 {name=p4 lab=ENB}
+C {iopin.sym} -300 -400 0 0 {name=p5 lab=VDD}
+C {iopin.sym} -300 -360 0 0 {name=p6 lab=VSS}
 T {reference} -20 -640 0 0 0.3 0.3 {}
 T {VB mirror, gate feed and clamp} 580 -640 0 0 0.3 0.3 {}
 T {start-up} -20 380 0 0 0.3 0.3 {}
@@ -35,9 +36,10 @@ C {lab_pin.sym} 320 -470 0 1 {name=l5 lab=VDD}
 C {lab_pin.sym} 280 -400 0 0 {name=l6 lab=VP}
 C {lab_pin.sym} 320 -330 0 1 {name=l7 lab=VP}
 C {lab_pin.sym} 410 -400 0 1 {name=l8 lab=VDD}
-T {25 fingers of MP1's 4
-6.25 x 40 uA = 0.25 mA into VB} 580 -550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -400 0 0 {name=MP3 l=0.5u w=50u ng=25 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {39 fingers of MP1's 4 for the 3-finger replica's 0.375 mA,
+because the reference runs at 38.5 uA at tt, not 40 uA
+3 x 13 fingers, interdigitated with MP1 and MP2} 580 -550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -400 0 0 {name=MP3 l=0.5u w=78u ng=39 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 620 -430 620 -470 {}
 N 620 -370 620 -330 {}
 N 620 -400 710 -400 {}
@@ -209,8 +211,9 @@ C {lab_pin.sym} 1320 530 0 1 {name=l59 lab=VDD}
 C {lab_pin.sym} 1280 600 0 0 {name=l60 lab=EN}
 C {lab_pin.sym} 1320 670 0 1 {name=l61 lab=VP}
 C {lab_pin.sym} 1410 600 0 1 {name=l62 lab=VDD}
-T {inverter, 2 um drives the
-clamp gate in under 1 ns} 1580 450 0 0 0.2 0.2 {}
+T {inverter, 2 um drives the clamp gate
+in under 1 ns, and ENB also switches
+the replica divider's header off} 1580 450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 600 0 0 {name=MP8 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1620 570 1620 530 {}
 N 1620 630 1620 670 {}

@@ -21,6 +21,9 @@ T {VB} 55 -26 0 1 0.15 0.15 {}
 L 4 80 0 60 0 {}
 B 5 77.5 -2.5 82.5 2.5 {name=G dir=inout}
 T {G} 55 -6 0 1 0.15 0.15 {}
+L 4 80 20 60 20 {}
+B 5 77.5 17.5 82.5 22.5 {name=ENB dir=out}
+T {ENB} 55 14 0 1 0.15 0.15 {}
 L 4 -80 0 -60 0 {}
 B 5 -82.5 -2.5 -77.5 2.5 {name=VDD dir=inout}
 T {VDD} -55 -6 0 0 0.15 0.15 {}

@@ -11,8 +11,10 @@ C {iopin.sym} -200 -300 0 0 {name=p1 lab=G}
 C {iopin.sym} -200 -260 0 0 {name=p2 lab=S}
 C {iopin.sym} -200 -220 0 0 {name=p3 lab=D}
 C {iopin.sym} -200 -180 0 0 {name=p4 lab=VB}
-C {iopin.sym} -200 -140 0 0 {name=p5 lab=VDD}
-C {iopin.sym} -200 -100 0 0 {name=p6 lab=VSS}
+C {iopin.sym} -200 -140 0 0 {name=p5 lab=ENB}
+C {iopin.sym} -200 -100 0 0 {name=p6 lab=VDD}
+C {iopin.sym} -200 -60 0 0 {name=p7 lab=VSS}
+C {iopin.sym} -200 -20 0 0 {name=p8 lab=VSSO}
 T {input device} 60 -90 0 0 0.2 0.2 {}
 T {20 x 3 x 2 um: Cgs 0.18 pF for QL = 2.67 at 5.825 GHz,
 7.5 mA, R_g 63 ohm / 20 = 3.2 ohm} 60 -70 0 0 0.2 0.2 {}
@@ -27,15 +29,16 @@ C {lab_pin.sym} 20 -230 0 0 {name=l5 lab=D}
 C {lab_pin.sym} -20 -200 0 0 {name=l6 lab=G2}
 C {lab_pin.sym} 20 -170 0 0 {name=l7 lab=X}
 C {lab_pin.sym} 20 -200 0 0 {name=l8 lab=VSS}
-T {replica, 2 fingers of M1's 60: ratio 30} 460 -90 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 400 0 0 0 {name=MB l=0.13u w=4u ng=2 m=1 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
+T {replica, one M1 unit in the middle of its row:
+3 fingers of M1's 60, ratio 20, 0.375 mA} 460 -110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 400 0 0 0 {name=MB l=0.13u w=6u ng=3 m=1 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 0 {name=l9 lab=XB}
 C {lab_pin.sym} 380 0 0 0 {name=l10 lab=VB}
 C {lab_pin.sym} 420 30 0 0 {name=l11 lab=VSS}
 C {lab_pin.sym} 420 0 0 0 {name=l12 lab=VSS}
-T {replica cascode, 20 x 2 um: VDSAT 0.2 V, so MB and MBC
-both stay 60 mV out of triode with VB at 0.70 V (ff, 85 C)} 460 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 400 100 0 0 {name=MBC l=0.13u w=20u ng=10 m=1 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
+T {replica cascode, 15 x 2 um: MB's 1.5 times, so 12.5 uA/um
+as before and the same VDSAT of 0.2 V} 460 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 400 100 0 0 {name=MBC l=0.13u w=30u ng=15 m=1 rfmode=1 model=sg13_lv_nmos lvs_model=rfnmos spiceprefix=X}
 C {lab_pin.sym} 420 70 0 0 {name=l23 lab=VB}
 C {lab_pin.sym} 380 100 0 0 {name=l24 lab=G2B}
 C {lab_pin.sym} 420 130 0 0 {name=l25 lab=XB}
@@ -47,26 +50,26 @@ C {lab_pin.sym} 400 -170 0 0 {name=l14 lab=G2}
 T {4 pF: 7 ohm at 5.8 GHz holds G2 at AC ground} 660 -290 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 600 -200 0 0 {name=CG2 model=cap_cmim w=51.6e-6 l=51.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 600 -230 0 0 {name=l15 lab=G2}
-C {lab_pin.sym} 600 -170 0 0 {name=l16 lab=VSS}
+C {lab_pin.sym} 600 -170 0 0 {name=l16 lab=VSSO}
 T {supply decoupling, 2 x 5 pF: 2.7 ohm at 5.8 GHz} 660 -90 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 600 0 0 0 {name=CDEC[1:0] model=cap_cmim w=57.7e-6 l=57.7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 600 -30 0 0 {name=l17 lab=VDD}
-C {lab_pin.sym} 600 30 0 0 {name=l18 lab=VSS}
-T {snubber, 4 x 5 pF in series with 5 ohm} 860 -90 0 0 0.2 0.2 {}
-T {damps the 1 nH supply bond wire against the decoupling near 1.1 GHz} 860 -70 0 0 0.2 0.2 {}
-T {twice the direct 10 pF, which the 0.1 nH VSS return needs} 860 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 800 0 0 0 {name=CSNB[3:0] model=cap_cmim w=57.7e-6 l=57.7e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 800 -30 0 0 {name=l19 lab=VDD}
-C {lab_pin.sym} 800 30 0 0 {name=l20 lab=SNB}
-C {sg13g2_pr/rsil.sym} 1000 0 0 0 {name=RSNB w=4e-6 l=1.8e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1000 -30 0 0 {name=l21 lab=SNB}
-C {lab_pin.sym} 1000 30 0 0 {name=l22 lab=VSS}
+C {lab_pin.sym} 600 30 0 0 {name=l18 lab=VSSO}
 T {replica cascode gate, VB + 0.6 (VDD - VB)} 1160 -290 0 0 0.2 0.2 {}
 T {G2 at VDD would put MBC in triode at 1.32 V,
-and the 2.2 uA it draws adds 1 % to the replica current} 1160 -250 0 0 0.2 0.2 {}
+and the 2.2 uA it draws adds 0.6 % to the replica current} 1160 -250 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1200 -150 0 0 {name=RA w=0.5e-6 l=30e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1200 -180 0 0 {name=l27 lab=VDD}
+C {lab_pin.sym} 1200 -180 0 0 {name=l27 lab=HEADER}
 C {lab_pin.sym} 1200 -120 0 0 {name=l28 lab=G2B}
 C {sg13g2_pr/rhigh.sym} 1200 -50 0 0 {name=RBB w=0.5e-6 l=46e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 -80 0 0 {name=l29 lab=G2B}
 C {lab_pin.sym} 1200 -20 0 0 {name=l30 lab=VB}
+T {divider header, 2 um: off while ENB is high, so the divider draws
+4 nA instead of 4.8 uA with EN low (tt, schematic, cell alone)} 1460 -270 0 0 0.2 0.2 {}
+T {on, it drops 1.8 mV and moves G2B by 1.1 mV, 0.1 %, so RA
+keeps its 30 um (cascode bench, extracted, tt)} 1460 -230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -150 0 0 {name=MPD l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 -180 0 0 {name=l31 lab=VDD}
+C {lab_pin.sym} 1520 -120 0 0 {name=l32 lab=HEADER}
+C {lab_pin.sym} 1480 -150 0 0 {name=l33 lab=ENB}
+C {lab_pin.sym} 1520 -150 0 0 {name=l34 lab=VDD}

@@ -10,7 +10,7 @@
 # ------------------------------------------------------------------------------
 set size(MP1)   {w 8    l 0.5   ng 4}
 set size(MP2)   {w 8    l 0.5   ng 4}
-set size(MP3)   {w 50   l 0.5   ng 25}
+set size(MP3)   {w 78   l 0.5   ng 39}
 set size(MP4)   {w 0.15 l 1     ng 1}
 set size(MP5)   {w 0.5  l 0.13  ng 1}
 set size(MP6)   {w 0.5  l 0.5   ng 1}
@@ -343,12 +343,14 @@ foreach net $tracks {
 }
 set row_p_y [expr {$y + 2.5}]
 
-# P row: common-centroid MP1 / MP2 / MP2 / MP1, mirror output, start-up, enable
+# P row: MP3 / MP1 / MP2 / MP3 / MP2 / MP1 / MP3, so the pair and the mirror
+# share one centroid, then start-up and enable
 set x 2.0
-foreach name {MP1_A MP2_A MP2_B MP1_B} {
-    set x [place_mos $name pmos p $x 2]
+foreach name {MP3_A MP1_A MP2_A MP3_B MP2_B MP1_B MP3_C} {
+    set parts [expr {[string match MP3_* $name] ? 3 : 2}]
+    set x [place_mos $name pmos p $x $parts]
 }
-foreach name {MP3 MP4 MP5 MP6 MP7 MP8} {
+foreach name {MP4 MP5 MP6 MP7 MP8} {
     set x [place_mos $name pmos p $x 1]
 }
 set p_right $x
@@ -368,6 +370,19 @@ dict with size(CB) {
 writeall force
 read_geometry lna_bias
 
+# centroids of the pair and the mirror, for the log
+foreach device {MP1 MP2 MP3} {
+    set sum 0.0
+    set parts [array names bbox ${device}_*]
+    foreach name $parts {
+        lassign $bbox($name) x1 - x2 -
+        set sum [expr {$sum + ($x1 + $x2) / 2.0}]
+    }
+    set centroid($device) [expr {$sum / [llength $parts]}]
+}
+puts [format "lna_bias.tcl: centroids MP1 %.3f, MP2 %.3f, MP3 %.3f um, MP1 to MP3 %.3f um" \
+    $centroid(MP1) $centroid(MP2) $centroid(MP3) [expr {abs($centroid(MP3) - $centroid(MP1))}]]
+
 # ------------------------------------------------------------------------------
 # Wiring
 # ------------------------------------------------------------------------------
@@ -379,7 +394,9 @@ wire_mos MP1_A p VP VDD VN
 wire_mos MP2_A p VP VDD VP
 wire_mos MP2_B p VP VDD VP
 wire_mos MP1_B p VP VDD VN
-wire_mos MP3   p VP VDD VB
+foreach name {MP3_A MP3_B MP3_C} {
+    wire_mos $name p VP VDD VB
+}
 
 # clamp
 wire_mos MC  n ENB VSS G
@@ -455,7 +472,7 @@ proc port_label {name layer x1 y1 x2 y2} {
     label $name c $layer
     port make
 }
-foreach net {EN VB G} {
+foreach net {EN VB G ENB} {
     set x [lindex [lsort -real $reach($net)] 0]
     port_label $net metal4 [expr {$x - 0.15}] [expr {$track_y($net) - 0.15}] \
         [expr {$x + 0.15}] [expr {$track_y($net) + 0.15}]

@@ -40,8 +40,8 @@ try:
         lines = [line.split() for line in handle if line.strip()]
 except OSError as error:
     fail(str(error))
-if not lines:
-    fail("%s lists no resistor" % boxes)
+# An empty list is a cell drawn without rppd or rhigh (lna_cin), written
+# unchanged. A missing list still fails above.
 
 for number, fields in enumerate(lines, 1):
     if len(fields) != 5 or fields[0] not in LAYERS:

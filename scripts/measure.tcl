@@ -444,6 +444,65 @@ proc measure::worst_product {intermodulation} {
 }
 
 # ------------------------------------------------------------------------------
+# One-tone compression
+# ------------------------------------------------------------------------------
+
+# Peak amplitude of the tone at frequency over periods whole periods from
+# from, by trapezoidal integration on the simulator's own time grid
+proc measure::tone_amplitude {times values frequency from periods} {
+    set to [expr {$from + $periods / $frequency}]
+    if {$from < [lindex $times 0] || $to > [lindex $times end]} {
+        error "window [format %.4g $from] to [format %.4g $to] s is outside the waveform"
+    }
+    set ts [list $from]
+    set vs [list [measure::at $times $values $from]]
+    foreach t $times v $values {
+        if {$t > $from && $t < $to} {
+            lappend ts $t
+            lappend vs $v
+        }
+    }
+    lappend ts $to
+    lappend vs [measure::at $times $values $to]
+    if {[llength $ts] < 8 * $periods} {
+        error "fewer than 8 points a period in the window from [format %.4g $from] s"
+    }
+
+    set omega [expr {2.0 * acos(-1.0) * $frequency}]
+    set real 0.0
+    set imaginary 0.0
+    for {set k 1} {$k < [llength $ts]} {incr k} {
+        set ta [lindex $ts [expr {$k - 1}]]
+        set tb [lindex $ts $k]
+        set va [lindex $vs [expr {$k - 1}]]
+        set vb [lindex $vs $k]
+        set width [expr {$tb - $ta}]
+        set real [expr {$real + $width * ($va * cos($omega * $ta) + $vb * cos($omega * $tb)) / 2.0}]
+        set imaginary [expr {$imaginary + $width * ($va * sin($omega * $ta) + $vb * sin($omega * $tb)) / 2.0}]
+    }
+    expr {2.0 * hypot($real, $imaginary) / ($to - $from)}
+}
+
+# Input level at which the gain has fallen 1 dB below its value at the
+# lowest level, linear between the two levels around it
+proc measure::compression_point {levels gains} {
+    if {[llength $levels] != [llength $gains] || [llength $levels] < 3} {
+        error "need at least three levels, each with its gain"
+    }
+    set pairs [lsort -real -index 0 [lmap level $levels gain $gains { list $level $gain }]]
+    set reference [lindex $pairs 0 1]
+    set target [expr {$reference - 1.0}]
+    for {set k 1} {$k < [llength $pairs]} {incr k} {
+        lassign [lindex $pairs [expr {$k - 1}]] level_a gain_a
+        lassign [lindex $pairs $k] level_b gain_b
+        if {$gain_b <= $target} {
+            return [expr {$level_a + ($level_b - $level_a) * ($gain_a - $target) / ($gain_a - $gain_b)}]
+        }
+    }
+    error "the gain stays within 1 dB of [format %.3f $reference] dB up to [lindex $pairs end 0] dBm"
+}
+
+# ------------------------------------------------------------------------------
 # Waveforms
 # ------------------------------------------------------------------------------
 

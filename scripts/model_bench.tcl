@@ -18,7 +18,7 @@ namespace eval model {
 # ------------------------------------------------------------------------------
 
 # A bench deck made into a run deck: the corner's header and the cells come
-# first, and the deck's include of the top cell gets its whole path. cut is a
+# first, and the deck's includes get their whole paths. cut is a
 # regular expression for the first line dropped from the .control section.
 proc model::deck {template name dir header netlist {cut ""}} {
     variable root
@@ -29,8 +29,8 @@ proc model::deck {template name dir header netlist {cut ""}} {
     set body {}
     set cutting 0
     foreach line [lrange $lines 1 end] {
-        if {[regexp {^\.include\s+\.\./circuit/(\S+)} $line -> file]} {
-            set line ".include [file join $root circuit $file]"
+        if {[regexp {^\.include\s+(\S+)} $line -> file] && [file pathtype $file] eq "relative"} {
+            set line ".include [file normalize [file join $root benches $file]]"
         }
         if {$cut ne "" && [regexp $cut $line]} {
             set cutting 1

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# post_bias.tcl  --  start-up time and gate-feed resistance of the bias bench
+# post_bias.tcl  --  start-up, idle current and gate-feed resistance
 # ------------------------------------------------------------------------------
 source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
@@ -23,10 +23,22 @@ measure::main post_bias {
     set wave [measure::table [file join $dir bias_wave.dat] time {
         v(en) real  i_sense real  i_block real
     }]
+    set vb [measure::table [file join $dir bias_vb.dat] time { i_vb real }]
     set time   [dict get $wave time]
     set sense  [dict get $wave i_sense]
     set end    [expr {$t_end_ns * 1e-9}]
     set window [expr {$end - 100e-9}]
+
+    # idle window, after 200 ns with EN low and before EN rises
+    lassign [measure::record [file join $dir bias_idle.txt] 2] idle_from_ns idle_to_ns
+    set rise [measure::rising $time [dict get $wave v(en)] [expr {$vdd / 2.0}]]
+    if {$idle_from_ns < 200.0 || $idle_to_ns <= $idle_from_ns || $idle_to_ns * 1e-9 > $rise} {
+        error "bias_idle.txt: idle window $idle_from_ns to $idle_to_ns ns must start at 200 ns\
+            or later and end before EN rises at [format %.4g [expr {$rise * 1e9}]] ns"
+    }
+    set idle [measure::mean $time [dict get $wave i_block] \
+        [expr {$idle_from_ns * 1e-9}] [expr {$idle_to_ns * 1e-9}]]
+
     set t_on [measure::t_on $time [dict get $wave v(en)] $sense \
         $vdd [expr {$design_ma * 1e-3}] $t_end_ns $t_stop_ns]
 
@@ -34,4 +46,6 @@ measure::main post_bias {
     measure::figure rb_kohm       %.3f $rb_kohm
     measure::figure i_sense_ma    %.4g [expr {1e3 * [measure::mean $time $sense $window $end]}]
     measure::figure i_block_ma    %.4g [expr {1e3 * [measure::mean $time [dict get $wave i_block] $window $end]}]
+    measure::figure i_vb_ma       %.4g [expr {1e3 * [measure::mean [dict get $vb time] [dict get $vb i_vb] $window $end]}]
+    measure::figure idle_ua       %.4g [expr {1e6 * $idle}]
 }

@@ -8,7 +8,7 @@ namespace eval stress {
     variable junction 12.0
     variable pairs    {gs {g s} gd {g d} gb {g b} ds {d s} db {d b} sb {s b}}
     variable rated    {gs gd gb ds}
-    variable blocks   {match lna_match cascode lna_cascode bias lna_bias tank lna_tank}
+    variable blocks   {cascode lna_cascode bias lna_bias output {lna_tank lna_output}}
 }
 
 # ------------------------------------------------------------------------------
@@ -68,48 +68,66 @@ proc stress::devices {path name} {
     return $devices
 }
 
-# Instance of a block in the top cell lna: its name, its nets and lna's pins
-proc stress::instance {top block} {
-    set lna [stress::subckt $top lna]
-    set pins [dict get $lna pins]
-    set instance ""
-    foreach card [dict get $lna cards] {
+# Instance of cell in the cards of a parent: its name and its nets
+proc stress::instance {cards parent cell path} {
+    foreach card $cards {
         set fields [string tolower [regexp -all -inline {\S+} $card]]
-        if {[lindex $fields end] eq $block} {
-            set instance [lindex $fields 0]
-            set nets [lrange $fields 1 end-1]
+        if {[lindex $fields end] eq $cell} {
+            return [list [lindex $fields 0] [lrange $fields 1 end-1]]
         }
     }
-    if {$instance eq ""} {
-        error "$top: lna has no instance of $block"
-    }
-    return [list $instance $nets $pins]
+    error "$path: $parent has no instance of $cell"
 }
 
-# Bench vector of every pin of a block. The bench names its nets after lna's
-# pins, and the inner nets of lna are under xdut.
-proc stress::node_map {top block path} {
-    lassign [stress::instance $top $block] instance nets top_pins
-    set block_pins [dict get [stress::subckt $path $block] pins]
-    if {[llength $block_pins] != [llength $nets]} {
-        error "$top: $instance has [llength $nets] nets for the [llength $block_pins] pins of $block"
+# A level above the leaves is hand-written beside the top cell; a leaf is
+# netlisted from its schematic.
+proc stress::cell_file {top netlists cell} {
+    set beside [file join [file dirname $top] $cell.spice]
+    if {[file exists $beside]} {
+        return $beside
     }
+    file join $netlists $cell.spice
+}
+
+# Bench vector of every pin of the last cell of a path of instances down
+# from lna, and the prefix of its inner nets. The bench names its nets after
+# lna's pins, and the inner nets of lna are under xdut.
+proc stress::node_map {top netlists path} {
+    set lna [stress::subckt $top lna]
     set map [dict create]
-    foreach pin $block_pins net $nets {
-        if {$net in $top_pins} {
-            dict set map $pin "v($net)"
-        } else {
-            dict set map $pin "v(xdut.$net)"
-        }
+    foreach pin [dict get $lna pins] {
+        dict set map $pin "v($pin)"
     }
-    return [list $instance $map]
+    set prefix xdut
+    set parent lna
+    set cards [dict get $lna cards]
+    set parent_path $top
+    foreach cell $path {
+        lassign [stress::instance $cards $parent $cell $parent_path] instance nets
+        set file [stress::cell_file $top $netlists $cell]
+        set subckt [stress::subckt $file $cell]
+        set pins [dict get $subckt pins]
+        if {[llength $pins] != [llength $nets]} {
+            error "$parent_path: $instance has [llength $nets] nets for the [llength $pins] pins of $cell"
+        }
+        set inner [dict create]
+        foreach pin $pins net $nets {
+            dict set inner $pin [stress::node $prefix $map $net]
+        }
+        set map $inner
+        set prefix $prefix.$instance
+        set parent $cell
+        set cards [dict get $subckt cards]
+        set parent_path $file
+    }
+    return [list $prefix $map [stress::cell_file $top $netlists [lindex $path end]]]
 }
 
-proc stress::node {instance map net} {
+proc stress::node {prefix map net} {
     if {[dict exists $map $net]} {
         return [dict get $map $net]
     }
-    return "v(xdut.$instance.$net)"
+    return "v($prefix.$net)"
 }
 
 # ------------------------------------------------------------------------------
@@ -248,17 +266,16 @@ proc stress::main {dir netlists top} {
         error "stress_info.txt: step $t_step s, run $t_low s and current $design_ma mA must be positive"
     }
 
-    # terminals from the schematic netlists, nets from the top cell
+    # terminals from the schematic netlists, nets from the levels above
     set devices [dict create]
-    foreach {prefix block} $blocks {
-        set path [file join $netlists $block.spice]
-        lassign [stress::node_map $top $block $path] instance map
-        dict for {device nodes} [stress::devices $path $block] {
-            dict set devices ${prefix}_$device [lmap net $nodes { stress::node $instance $map $net }]
+    foreach {name path} $blocks {
+        lassign [stress::node_map $top $netlists $path] prefix map file
+        dict for {device nodes} [stress::devices $file [lindex $path end]] {
+            dict set devices ${name}_$device [lmap net $nodes { stress::node $prefix $map $net }]
         }
     }
     if {[dict size $devices] == 0} {
-        error "$netlists: no MOS device in [join [dict values $blocks] {, }]"
+        error "$netlists: no MOS device in [join [lmap {name path} $blocks { lindex $path end }] {, }]"
     }
 
     set high_path [file join $dir stress_high.dat]

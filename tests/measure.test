@@ -264,10 +264,11 @@ test iip3-2 {cubic source without trap gives sqrt(4 a1 / (3 a3))} -body {
     set low [cubic_two_tone -35 0]
     list [near [dict get $got iip3_dbm] $known 0.05] \
         [near [dict get $got iip3_hi_dbm] $known 0.05] \
+        [near [dict get $got iip3_floor_dbm] $known 0.05] \
         [near [dict get $got im3_slope] 3.0 0.01] \
         [near [dict get $got p1_dbm] [dict get $low lower p1] 0.05] \
         [near [dict get $got p3_dbm] [dict get $low lower p3] 0.1]
-} -result {1 1 1 1 1}
+} -result {1 1 1 1 1 1}
 
 test iip3-3 {trap below the band, upper product is the worse} -body {
     set got [figures post_iip3.tcl iip3_trap_below]
@@ -276,10 +277,11 @@ test iip3-3 {trap below the band, upper product is the worse} -body {
     list [expr {[dict get $low lower iip3] - [dict get $low upper iip3] > 1.0}] \
         [near [dict get $got iip3_dbm] [dict get $low upper iip3] 0.05] \
         [near [dict get $got iip3_hi_dbm] [dict get $high upper iip3] 0.05] \
+        [near [dict get $got iip3_floor_dbm] [dict get [cubic_two_tone -40 0.1706e-12] upper iip3] 0.05] \
         [near [dict get $got p1_dbm] [dict get $low upper p1] 0.05] \
         [near [dict get $got p3_dbm] [dict get $low upper p3] 0.1] \
         [near [dict get $got im3_slope] 3.0 0.01]
-} -result {1 1 1 1 1 1}
+} -result {1 1 1 1 1 1 1}
 
 test iip3-4 {trap above the band, lower product is the worse} -body {
     set got [figures post_iip3.tcl iip3_trap_above]
@@ -298,6 +300,17 @@ test iip3-5 {default fourier grid and a single level are refused} -body {
         refused post_iip3.tcl [list [folder $name]]
     }
 } -result {refused refused refused}
+
+test iip3-6 {a missing floor run is refused} -setup {
+    set dir [makeDirectory iip3_no_floor]
+    foreach file {iip3_lo.four iip3_hi.four iip3_levels.txt} {
+        file copy -force [folder iip3_cubic]/$file $dir
+    }
+} -body {
+    refused post_iip3.tcl [list $dir]
+} -cleanup {
+    removeDirectory iip3_no_floor
+} -result refused
 
 # ------------------------------------------------------------------------------
 # wake post script
@@ -325,5 +338,96 @@ test wake-4 {unusable inputs are refused} -body {
         refused post_wake.tcl [list [folder $name]]
     }
 } -result {refused refused refused refused}
+
+# ------------------------------------------------------------------------------
+# one-tone compression
+# ------------------------------------------------------------------------------
+
+# A p1db run folder written here: a tone whose gain follows
+# gain_ss - 10 log10(1 + (Pin / Psat)^2) dB, 1 dB down at Pin = psat_dbm +
+# 5 log10(10^0.1 - 1) = psat_dbm - 2.93 dB, on a grid that is not uniform
+proc p1db_case {dir first steps step gain_ss psat_dbm {frequency 5.825e9}} {
+    file mkdir $dir
+    set info [open [file join $dir p1db_info.txt] w]
+    puts $info "$first $steps $step"
+    close $info
+    set out [open [file join $dir p1db_out.dat] w]
+    puts $out " time v(rfout)"
+    set t 0.0
+    set k 0
+    while {$t <= $steps * $step} {
+        set level [expr {$first + min(int($t / $step), $steps - 1)}]
+        set gain [expr {$gain_ss - 10.0 * log10(1.0 + 10.0 ** (($level - $psat_dbm) / 5.0))}]
+        set amplitude [expr {[measure::source_amplitude $level] / 2.0 * 10.0 ** ($gain / 20.0)}]
+        puts $out [format "%.10e %.10e" $t [expr {$amplitude * sin(2.0 * $::pi * $frequency * $t)}]]
+        set t [expr {$t + ($k % 3 == 0 ? 3e-12 : 1.5e-12)}]
+        incr k
+    }
+    close $out
+    return $dir
+}
+
+test tone-1 {amplitude of a sine on an uneven grid, and nothing at twice its frequency} -body {
+    set times {}
+    set values {}
+    for {set k 0} {$k < 4000} {incr k} {
+        set t [expr {$k * 1e-12 + ($k % 2) * 0.4e-12}]
+        lappend times $t
+        lappend values [expr {0.3 * sin(2.0 * $pi * 5.825e9 * $t + 0.7)}]
+    }
+    list [near [measure::tone_amplitude $times $values 5.825e9 0.5e-9 12] 0.3 1e-3] \
+        [near [measure::tone_amplitude $times $values 11.65e9 0.5e-9 24] 0.0 1e-3]
+} -result {1 1}
+
+test tone-2 {a window past the waveform is refused} -body {
+    catch {measure::tone_amplitude {0 1e-9} {0 0} 5.825e9 0.5e-9 12}
+} -result 1
+
+test p1db-1 {compression point between levels, in either order} -body {
+    set levels {-30 -25 -20 -15 -10}
+    set gains  {14.0 14.0 13.5 12.5 11.0}
+    list [measure::compression_point $levels $gains] \
+        [measure::compression_point [lreverse $levels] [lreverse $gains]]
+} -result {-17.5 -17.5}
+
+test p1db-2 {a gain that never falls 1 dB, and too few levels, are refused} -body {
+    list [catch {measure::compression_point {-30 -25 -20} {14.0 13.8 13.5}}] \
+        [catch {measure::compression_point {-30 -25} {14.0 12.0}}]
+} -result {1 1}
+
+test p1db-3 {post script on a known compression curve} -setup {
+    set dir [p1db_case [makeDirectory p1db_known] -35 30 2e-9 14.0 -14.0]
+} -body {
+    set got [figures post_p1db.tcl $dir]
+    list [near [dict get $got p1db_dbm] [expr {-14.0 + 5.0 * log10(10.0 ** 0.1 - 1.0)}] 0.1] \
+        [near [dict get $got gain_ss_db] [expr {14.0 - 10.0 * log10(1.0 + 10.0 ** (-21.0 / 5.0))}] 0.02]
+} -cleanup {
+    removeDirectory p1db_known
+} -result {1 1}
+
+test p1db-4 {a compression 6 dB later moves the figure by 6 dB} -setup {
+    set early [figures post_p1db.tcl [p1db_case [makeDirectory p1db_early] -35 30 2e-9 14.0 -16.0]]
+    set late  [figures post_p1db.tcl [p1db_case [makeDirectory p1db_late] -35 30 2e-9 14.0 -10.0]]
+} -body {
+    near [expr {[dict get $late p1db_dbm] - [dict get $early p1db_dbm]}] 6.0 0.15
+} -cleanup {
+    removeDirectory p1db_early
+    removeDirectory p1db_late
+} -result 1
+
+test p1db-5 {missing waveform, short schedule and no run folder are refused} -setup {
+    set missing [makeDirectory p1db_missing]
+    set info [open [file join $missing p1db_info.txt] w]
+    puts $info "-35 30 2e-9"
+    close $info
+    set short [p1db_case [makeDirectory p1db_short] -35 2 2e-9 14.0 -14.0]
+} -body {
+    lmap arguments [list [list $missing] [list $short] [list [folder no_such_case]]] {
+        refused post_p1db.tcl $arguments
+    }
+} -cleanup {
+    removeDirectory p1db_missing
+    removeDirectory p1db_short
+} -result {refused refused refused}
 
 cleanupTests

@@ -218,7 +218,7 @@ test testbench-out-of-range "a negative Q stops the model" -setup {
 # ------------------------------------------------------------------------------
 # Run decks
 # ------------------------------------------------------------------------------
-test deck-cut "the second IIP3 level is cut and the top cell found" -setup {
+test deck-cut "the second IIP3 level is cut, the top cell and the bench's pad found" -setup {
     set dir [makeDirectory model_deck]
 } -body {
     set path [model::deck iip3.sp iip3 $dir /h.spice /c.spice {^alterparam}]
@@ -227,8 +227,9 @@ test deck-cut "the second IIP3 level is cut and the top cell found" -setup {
     close $channel
     list [regexp -all {(?m)^tran } $text] [regexp -all {(?m)^\.endc} $text] \
          [regexp {(?m)^\.include /h.spice$} $text] \
-         [regexp "(?m)^\\.include [file join $root circuit lna.spice]$" $text]
-} -result {1 1 1 1} -cleanup {
+         [regexp "(?m)^\\.include [file join $root circuit lna.spice]$" $text] \
+         [regexp "(?m)^\\.include [file join $root benches pad.spice]$" $text]
+} -result {1 1 1 1 1} -cleanup {
     removeDirectory model_deck
 }
 

@@ -38,8 +38,10 @@ test bias-working {first-order rise settles 80 ns * ln 20 after EN} -body {
     set figures [post bias_working]
     list [near [dict get $figures t_on_ns] 239.66 0.5] \
         [near [dict get $figures rb_kohm] 25.0 0.001] \
-        [near [dict get $figures i_sense_ma] 0.45 0.001]
-} -result {1 1 1}
+        [near [dict get $figures i_sense_ma] 0.45 0.001] \
+        [near [dict get $figures i_vb_ma] 0.27 0.001] \
+        [near [dict get $figures idle_ua] 0.05 1e-6]
+} -result {1 1 1 1 1}
 
 test bias-dead {a final current under half the design value gives the run length} -body {
     dict get [post bias_dead] t_on_ns
@@ -59,5 +61,9 @@ test bias-nan {a nan in the waveform fails} -body {
 test bias-no-rb {a missing DC result fails} -body {
     post bias_no_rb
 } -returnCodes error -match glob -result {*bias_rb.txt is missing*}
+
+test bias-no-idle {a run without the idle window fails} -body {
+    post bias_no_idle
+} -returnCodes error -match glob -result {*bias_idle.txt is missing*}
 
 cleanupTests

@@ -119,6 +119,12 @@ test stress-2 {drain and source given in the other order} -body {
         [expr {[dict get $swapped step7_pair_v] == [dict get $normal step7_pair_v]}]
 } -result {-10 1 1 1 1}
 
+test stress-4 {a leaf two levels down: the clamp in lna_output under lna_tank} -body {
+    set got [figures stress_known]
+    list [near [dict get $got output_mcl_vgs] 2.34 0.005] [dict get $got output_mcl_vgd] \
+        [near [dict get $got output_mcl_vgs_low] 0.0 0.005]
+} -result {1 0.000 1}
+
 test stress-3 {missing, garbled and inconsistent inputs are refused} -body {
     list [refused stress_no_low] [refused stress_garbled] [refused stress_missing_net] \
         [refused stress_flat_levels] [refused stress_bias_off] [refused no_such_case] \

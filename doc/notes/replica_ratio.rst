@@ -18,6 +18,9 @@ Cause
 Fix
    A replica cascode MBC holds the replica's drain near node X's level. The
    cascode bench (``signoff sim signoff/lna_cascode.toml cascode --corner X``,
-   extracted) measures 100 |I(D) / (30 I(VB)) - 1| at most 4.3 % at the four
-   corners, against 10 % allowed. MBC's gate and width were changed later for
+   extracted) measured 100 |I(D) / (30 I(VB)) - 1| at most 4.3 % at the four
+   corners in the first drawn cut, against 10 % allowed; the run of record
+   of the drawn release gave 4.78 % at ff_cold. With the 3-finger replica in
+   the middle of the M1 row (ratio 20), the run of record of this release
+   gives 1.49 % at tt and at most 4.45 % (ff_cold). MBC's gate and width were changed later for
    headroom (note on the replica cascode in triode at the fast corners).

@@ -118,3 +118,11 @@ Sweep
    return at 0.1 nH or less, which is what the benches carry. S21 at ss_hot
    is 11.94 dB with the drawn core, above the 11.5 dB that the gain budget
    keeps for the extracted amplifier.
+
+Run of record
+   The drawn-core rows of the results table come from runs made before the
+   last commits of the drawn release. That release's run of record (its
+   ``signoff run signoff/lna.toml``) gave 13.524 dB, -10.641 dB and
+   1.764 dB at tt, and 14.473 dB and -9.95 dB at ff_cold. The second ground,
+   the pad and the retuned match have changed every figure since (note on
+   the second ground, and the datasheet).

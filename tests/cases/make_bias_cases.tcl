@@ -14,16 +14,17 @@ proc write_file {path text} {
     close $channel
 }
 
-# EN rises from 200 to 205 ns, so it passes 50 % at 202.5 ns. The sense
-# current rises from there as final (1 - exp(-t / tau)).
+# EN rises from 400 to 405 ns, so it passes 50 % at 402.5 ns. The sense
+# current rises from there as final (1 - exp(-t / tau)). The block draws
+# 0.05 uA while EN is low.
 proc wave {final_ma tau_ns {bad_row -1}} {
     set lines [list $::note [format " %-17s %-17s %-17s %-17s" time v(en) i_sense i_block]]
     set row 0
     for {set t 0} {$t <= 2100} {incr t 5} {
-        set en [expr {$t <= 200 ? 0.0 : 1.2}]
-        set since [expr {$t - 202.5}]
+        set en [expr {$t <= 400 ? 0.0 : 1.2}]
+        set since [expr {$t - 402.5}]
         set current [expr {$since <= 0 ? 0.0 : 1e-3 * $final_ma * (1.0 - exp(-$since / $tau_ns))}]
-        set block [expr {0.8 * $current}]
+        set block [expr {$since <= 0 ? 5e-8 : 0.8 * $current}]
         if {$row == $bad_row} {
             lappend lines [format " %.10e  %.10e  nan  %.10e" [expr {$t * 1e-9}] $en $block]
         } else {
@@ -34,12 +35,27 @@ proc wave {final_ma tau_ns {bad_row -1}} {
     return "[join $lines \n]\n"
 }
 
-proc write_case {name wave rb} {
+# VB current at 0.6 of the sense current
+proc vb_wave {final_ma tau_ns} {
+    set lines [list $::note [format " %-17s %-17s" time i_vb]]
+    for {set t 0} {$t <= 2100} {incr t 5} {
+        set since [expr {$t - 402.5}]
+        set current [expr {$since <= 0 ? 0.0 : 0.6e-3 * $final_ma * (1.0 - exp(-$since / $tau_ns))}]
+        lappend lines [format " %.10e  %.10e" [expr {$t * 1e-9}] $current]
+    }
+    return "[join $lines \n]\n"
+}
+
+proc write_case {name wave rb {idle "300 400"}} {
     set dir [file join $::here $name]
     file delete -force $dir
     file mkdir $dir
     write_file [file join $dir bias_wave.dat] $wave
     write_file [file join $dir bias_info.txt] "$::note\n1.2 0.375 2000 2100\n"
+    write_file [file join $dir bias_vb.dat] [vb_wave 0.45 80]
+    if {$idle ne ""} {
+        write_file [file join $dir bias_idle.txt] "$::note\n$idle\n"
+    }
     if {$rb ne ""} {
         write_file [file join $dir bias_rb.txt] "$::note\n$rb\n"
     }
@@ -59,3 +75,6 @@ write_case bias_nan [wave 0.45 80 100] "0.05 2e-06"
 
 # no DC run
 write_case bias_no_rb [wave 0.45 80] ""
+
+# no idle window
+write_case bias_no_idle [wave 0.45 80] "0.05 2e-06" ""

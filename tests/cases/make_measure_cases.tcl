@@ -215,7 +215,7 @@ write_table [file join $dir rf_noise.dat] "noise sweep outside the band" $noise_
     [noise_row 2.5e9    1.6]]
 
 # ------------------------------------------------------------------------------
-# iip3: cubic source in ngspice, two levels 5 dB apart
+# iip3: cubic source in ngspice, two levels 5 dB apart and one 5 dB below
 # ------------------------------------------------------------------------------
 
 # y = 4 x - 10 x^3 on the matched input voltage x. The trap (Lt, Ct) behind
@@ -241,12 +241,17 @@ reset
 tran 1p 50n 0 2p
 fourier 25e6 v(rfout) > iip3_hi.four
 echo -35 -30 > iip3_levels.txt
+alterparam pin=-40
+reset
+tran 1p 50n 0 2p
+fourier 25e6 v(rfout) > iip3_floor.four
+echo -40 > iip3_floor.txt
 .endc
 .end
 "
 }
 
-set iip3_files {iip3_lo.four iip3_hi.four iip3_levels.txt}
+set iip3_files {iip3_lo.four iip3_hi.four iip3_levels.txt iip3_floor.four iip3_floor.txt}
 set grid ".options nfreqs=240 fourgridsize=2048"
 set iip3_cases [list \
     iip3_cubic       "Rf y rfout 1m" $grid \
@@ -260,7 +265,7 @@ foreach {name output options} $iip3_cases {
 }
 
 set dir [case_dir iip3_one_level]
-foreach file {iip3_lo.four iip3_hi.four} {
+foreach file {iip3_lo.four iip3_hi.four iip3_floor.four iip3_floor.txt} {
     file copy [file join $here iip3_cubic $file] $dir
 }
 write_file [file join $dir iip3_levels.txt] "[note "one level only"]\n-35\n"

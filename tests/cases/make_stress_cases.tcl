@@ -19,27 +19,36 @@ proc write_file {path text} {
 }
 
 # ------------------------------------------------------------------------------
-# Netlists: four blocks and the top cell, drain and source in either order
+# Netlists: the leaves, the levels above them and the top cell, drain and
+# source in either order
 # ------------------------------------------------------------------------------
 proc netlists {folder m2_card} {
     write_file [file join $folder lna.spice] [join [list [note] \
-        ".subckt lna RFIN RFOUT EN VDD VSS" \
+        ".subckt lna RFIN RFOUT EN VDD VSS VSSO" \
         "Xmatch RFIN G S VSS lna_match" \
-        "Xcascode G S D VB VDD VSS lna_cascode" \
+        "Xcascode G S D VB VDD VSS VSSO lna_cascode" \
         "Xbias EN VB G VDD VSS lna_bias" \
-        "Xtank D RFOUT VDD VSS lna_tank" \
+        "Xtank D RFOUT VDD VSS VSSO lna_tank" \
         "Cw_g G VSS 20f" \
         ".ends lna" ""] \n]
     write_file [file join $folder lna_match.spice] [join [list [note] \
         ".subckt lna_match RFIN G S VSS" \
-        "XLg RFIN G VSS ind_q10 l=2.95n" \
+        "XLg RFIN A VSS ind_q10 l=2.95n" \
+        "Xcin A G VSS lna_cin" \
         ".ends" ""] \n]
     write_file [file join $folder lna_tank.spice] [join [list [note] \
-        ".subckt lna_tank D RFOUT VDD VSS" \
+        ".subckt lna_tank D RFOUT VDD VSS VSSO" \
         "XLd VDD D VSS ind_q10 l=1.8n" \
+        "Xout D RFOUT OSH VDD VSS VSSO lna_output" \
+        "XLO OSH VSSO VSS ind_q10 l=2.5n" \
+        ".ends" ""] \n]
+    write_file [file join $folder lna_output.spice] [join [list [note] \
+        ".subckt lna_output D RFOUT OSH VDD VSS VSSO" \
+        "XC1 D RFOUT cap_cmim w=12.5e-6 l=12.5e-6 m=1" \
+        "XMCL VDD VDD D D sg13_lv_pmos w=80u l=0.13u ng=40 m=1" \
         ".ends" ""] \n]
     write_file [file join $folder lna_cascode.spice] [join [list [note] \
-        ".subckt lna_cascode G S D VB VDD VSS" \
+        ".subckt lna_cascode G S D VB VDD VSS VSSO" \
         "XM1\[1\] X G S VSS sg13_lv_nmos w=6u l=0.13u ng=3 m=1 rfmode=1" \
         "XM1\[0\] X G S VSS sg13_lv_nmos w=6u l=0.13u ng=3 m=1 rfmode=1" \
         $m2_card \

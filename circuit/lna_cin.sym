@@ -9,14 +9,11 @@ S {}
 E {}
 B 4 -60 -40 60 40 {}
 L 4 -80 -20 -60 -20 {}
-B 5 -82.5 -22.5 -77.5 -17.5 {name=RFIN dir=in}
-T {RFIN} -55 -26 0 0 0.15 0.15 {}
+B 5 -82.5 -22.5 -77.5 -17.5 {name=A dir=inout}
+T {A} -55 -26 0 0 0.15 0.15 {}
 L 4 80 -20 60 -20 {}
 B 5 77.5 -22.5 82.5 -17.5 {name=G dir=inout}
 T {G} 55 -26 0 1 0.15 0.15 {}
-L 4 80 0 60 0 {}
-B 5 77.5 -2.5 82.5 2.5 {name=S dir=inout}
-T {S} 55 -6 0 1 0.15 0.15 {}
 L 4 80 20 60 20 {}
 B 5 77.5 17.5 82.5 22.5 {name=VSS dir=inout}
 T {VSS} 55 14 0 1 0.15 0.15 {}
