@@ -60,7 +60,7 @@ layout: build/layout/lna_bias.gds build/layout/lna_cascode.gds build/layout/lna_
 
 # Magic runs in a folder of its own, because writeall drops every generated
 # cell into the working folder, and it exits 0 after a script error.
-build/layout/%.gds: layout/%.tcl layout/resistor_layers.py
+build/layout/%.gds: layout/%.tcl layout/draw.tcl layout/resistor_layers.py
 	rm -rf build/layout/$* build/layout/$*_magic.gds build/layout/$*.resistors $@
 	mkdir -p build/layout/$*
 	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) \
@@ -138,13 +138,13 @@ headroom: netlist
 crossings: netlist layout build/extracted/lna_cascode_merged.spice
 	@mkdir -p build/crossings
 	for corner in $(CROSS_CORNERS); do \
-	    for bench in rf cascode bias; do \
+	    for bench in rf cascode bias output cin; do \
 	        signoff sim $(CROSSINGS) $$bench --corner $$corner --samples 0; \
 	    done; \
 	done > build/crossings/crossings.log 2>&1 || true
-	grep -E '^(rf|cascode|bias) [a-z_]+:|^row ' build/crossings/crossings.log | tee build/crossings/summary.txt
-	@test $$(grep -cE '^(rf|cascode|bias) [a-z_]+:' build/crossings/summary.txt) -eq 12 || \
-	    { echo "build/crossings/summary.txt: expected 12 bench lines"; exit 1; }
+	grep -E '^(rf|cascode|bias|output|cin) [a-z_]+:|^row ' build/crossings/crossings.log | tee build/crossings/summary.txt
+	@test $$(grep -cE '^(rf|cascode|bias|output|cin) [a-z_]+:' build/crossings/summary.txt) -eq 20 || \
+	    { echo "build/crossings/summary.txt: expected 20 bench lines"; exit 1; }
 
 # ------------------------------------------------------------------------------
 # Touchstone files and corner plots (not run in CI)
@@ -236,7 +236,7 @@ clean:
 # ------------------------------------------------------------------------------
 .PHONY: stability_sweep ind_q10_plot
 
-RETURNS := 0.05n 0.1n 0.2n 0.3n 0.4n 0.5n
+RETURNS := 0.01n 0.05n 0.1n 0.2n 0.3n 0.4n 0.5n
 BONDS   := 0.5n 2n
 
 # Least K of the rf bench for each ground return swept with the other at

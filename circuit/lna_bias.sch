@@ -36,10 +36,10 @@ C {lab_pin.sym} 320 -470 0 1 {name=l5 lab=VDD}
 C {lab_pin.sym} 280 -400 0 0 {name=l6 lab=VP}
 C {lab_pin.sym} 320 -330 0 1 {name=l7 lab=VP}
 C {lab_pin.sym} 410 -400 0 1 {name=l8 lab=VDD}
-T {39 fingers of MP1's 4 for the 3-finger replica's 0.375 mA,
-because the reference runs at 38.5 uA at tt, not 40 uA
-3 x 13 fingers, interdigitated with MP1 and MP2} 580 -550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -400 0 0 {name=MP3 l=0.5u w=78u ng=39 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {38 fingers of MP1's 4 for the 3-finger replica's 0.375 mA:
+0.366 mA at tt, one finger less than the ratio, for M1's
+50 mV above VDSAT at ss_hot; 13 + 12 + 13 between MP1 and MP2} 580 -550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -400 0 0 {name=MP3 l=0.5u w=76u ng=38 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 620 -430 620 -470 {}
 N 620 -370 620 -330 {}
 N 620 -400 710 -400 {}

@@ -55,6 +55,15 @@ T {supply decoupling, 2 x 5 pF: 2.7 ohm at 5.8 GHz} 660 -90 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 600 0 0 0 {name=CDEC[1:0] model=cap_cmim w=57.7e-6 l=57.7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 600 -30 0 0 {name=l17 lab=VDD}
 C {lab_pin.sym} 600 30 0 0 {name=l18 lab=VSSO}
+T {snubber, 4 x 5 pF in series with 5 ohm} 860 -90 0 0 0.2 0.2 {}
+T {damps the 1 nH supply bond wire against the decoupling near 1.1 GHz} 860 -70 0 0 0.2 0.2 {}
+T {twice the direct 10 pF, which the 0.1 nH VSS return needs} 860 -50 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 800 0 0 0 {name=CSNB[3:0] model=cap_cmim w=57.7e-6 l=57.7e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 800 -30 0 0 {name=l19 lab=VDD}
+C {lab_pin.sym} 800 30 0 0 {name=l20 lab=SNB}
+C {sg13g2_pr/rsil.sym} 1000 0 0 0 {name=RSNB w=4e-6 l=1.8e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1000 -30 0 0 {name=l21 lab=SNB}
+C {lab_pin.sym} 1000 30 0 0 {name=l22 lab=VSSO}
 T {replica cascode gate, VB + 0.6 (VDD - VB)} 1160 -290 0 0 0.2 0.2 {}
 T {G2 at VDD would put MBC in triode at 1.32 V,
 and the 2.2 uA it draws adds 0.6 % to the replica current} 1160 -250 0 0 0.2 0.2 {}

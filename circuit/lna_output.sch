@@ -14,20 +14,22 @@ C {iopin.sym} -200 -80 0 0 {name=p4 lab=VDD}
 C {iopin.sym} -200 -40 0 0 {name=p5 lab=VSS}
 C {iopin.sym} -200 0 0 0 {name=p6 lab=VSSO}
 T {tap: 50 ohm up to the tank's loss} 30 -225 0 0 0.2 0.2 {}
-T {11.6 um with C2 at 20.5 um: 15.5 um less the drawn clamp's 0.1 pF at D,
-so the drawn cell keeps the schematic tank's Z at D (the model gives 57 fF)} 30 -135 0 0 0.2 0.2 {}
+T {12.5 um with C2 at 16 um: the tank resonates in band with the drawn clamp's 0.1 pF
+at D (the model gives 57 fF)} 30 -135 0 0 0.2 0.2 {}
 T {top plate on D, the plate with less capacitance to VSS} 30 -95 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 -200 0 0 {name=C1 model=cap_cmim w=11.6e-6 l=11.6e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 -200 0 0 {name=C1 model=cap_cmim w=12.5e-6 l=12.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -230 0 0 {name=l1 lab=D}
 C {lab_pin.sym} 0 -170 0 0 {name=l2 lab=RFOUT}
 T {lower tap, 50 ohm side of the transform} 230 -225 0 0 0.2 0.2 {}
+T {16 um: Re Z at D 30 % below the 20.5 um tap, which was past the load
+of the largest S21, so D swings 2.3 dB less, S21 holds and IIP3 rises} 230 -165 0 0 0.2 0.2 {}
 T {bottom plate on TAP, which RC2 holds near VSSO} 230 -135 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 200 -200 0 0 {name=C2 model=cap_cmim w=20.5e-6 l=20.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 -200 0 0 {name=C2 model=cap_cmim w=16e-6 l=16e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 200 -230 0 0 {name=l3 lab=RFOUT}
 C {lab_pin.sym} 200 -170 0 0 {name=l4 lab=TAP}
-T {3.1 ohm: damps C2 against the ground return above the band} 430 -225 0 0 0.2 0.2 {}
+T {about 9.5 ohm: damps the C2 return resonance near 8.5 GHz that the 16 um tap moved, K 1.54 with the pad} 430 -225 0 0 0.2 0.2 {}
 T {rppd, within 5 % over the corners, where rsil doubles from ff cold to ss hot} 430 -135 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 400 -200 0 0 {name=RC2 w=65e-6 l=0.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 400 -200 0 0 {name=RC2 w=21e-6 l=0.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 -230 0 0 {name=l5 lab=TAP}
 C {lab_pin.sym} 400 -170 0 0 {name=l6 lab=VSSO}
 T {low-frequency load: damps the ground-return loop below the band} 630 -225 0 0 0.2 0.2 {}

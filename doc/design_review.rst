@@ -210,3 +210,152 @@ reason, and the last column names the test or run that covers it now.
        target that makes it. The DR9 row above now says what each bench does.
      - ``make headroom``, ``make crossings``, ``make stability_sweep`` and
        the benches named in the datasheet.
+
+4. Findings of the review of the drawn release
+==============================================
+
+The drawn release was reviewed by running it, with decks written apart from
+the project's benches around the netlists that the sign-off simulated. Each
+finding below is fixed or stays open with its reason, and the last column
+names the test or run that covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV7
+     - One shared ground left K at 1.164 with the 0.1 nH return, 0.72 with
+       0.15 nH at ff_cold and negative with 0.2 nH.
+     - serious
+     - A second ground pin VSSO, metal only, carries the decoupling, CG2, C2's
+       return and the RFOUT shunt; VSS keeps Ls, the bias and the substrate.
+       The snubber, C2's return resistor and the RFOUT shunt stay, each
+       because a row or a return below 0.1 nH needs it (note on the second
+       ground).
+     - rows k and delta with 0.1 nH on each return, project row k_wide with
+       0.3 nH on both (signoff/lna.toml); ``make stability_sweep``.
+   * - RV8
+     - signoff marked every row of signoff/lna.toml "on the schematic",
+       because lna_match and lna_tank had no layout.
+     - serious
+     - Cin is the drawn leaf lna_cin, and C1, C2, their resistors and the
+       drain clamp are the drawn leaf lna_output. lna_match and lna_tank are
+       hand-written SPICE above them with the inductors (circuit/ind_q10.spice,
+       a spice include of the configuration). Each new leaf has its own
+       configuration with one row on the block alone.
+     - values.csv of ``signoff run signoff/lna.toml`` marks no row
+       "schematic" (every cell from its layout); signoff/lna_cin.toml (series
+       reactance) and signoff/lna_output.toml (drain load), each with DRC,
+       LVS and extraction.
+   * - RV9
+     - The replica MB was a 2-finger cell at the end of the M1 row, 36.6 um
+       from M1's centroid, and MP3 sat 23 um outside the mirror.
+     - serious
+     - MB is a 3-finger unit at M1's finger width in the middle of the M1 row,
+       with dummies on both sides (ratio 20, 0.375 mA). MP3 is split in three
+       and interdigitated with MP1 and MP2, whose centroids coincide (note on
+       the bias mirror ratio).
+     - LVS of lna_cascode and lna_bias; row replica of signoff/lna_cascode.toml;
+       the layout plots.
+   * - RV10
+     - D to X was 50 fF, S to X 50 fF and G to VSS 60 fF in the merged
+       extraction, and the match's best S11 lay above the band.
+     - serious
+     - The strips of M1 and M2 take their vias at one end only, so no two
+       nets run side by side on one layer over the fingers: D to X is 19.5 fF
+       and S to X 19.1 fF. G to VSS is 56 fF, most of it the kit cell's own.
+       The match was retuned on the extracted leaves with the pad in place
+       (Lg 2.9 nH, Ls 0.28 nH): S11 is at most -13.10 dB at every corner.
+     - rows k, s11 and s11_stretch (extracted core, every corner).
+   * - RV11
+     - The model's compression is 4.3 dB optimistic, and the drain clamp
+       costs about 4 dB of IIP3 (-6.08 dBm from tones at -35 dBm, -8.01 dBm
+       from -30 dBm).
+     - serious
+     - Analysis showed the clamp's conduction setting P1dB and the swing at D
+       setting IIP3. The tap was moved below the load of the largest S21 (C1
+       12.5 um, C2 16 um), which gave IIP3 -3.43 dBm at tt and -4.51 dBm at
+       ss_hot and P1dB -17.96 dBm at tt with 0 dBm still safe (note "IIP3 and
+       P1dB set at the drain"). The model's P1dB parameter is not built yet.
+     - iip3 bench (row iip3, figure iip3_floor_dbm from tones at -40 dBm),
+       p1db bench (stretch row p1db_stretch at tt and ss_hot), row
+       stress_pin; the model part is listed in signoff/pending.
+   * - RV12
+     - The model's off state is exactly zero and its wake-up is 51 ns and
+       96 ns late at 50 % and 90 %.
+     - serious
+     - Not built yet: it comes with the model's second revision.
+     - listed in signoff/pending (model_off_state, model_wake).
+   * - RV13
+     - The disabled amplifier drew 4.33 uA at tt and 7.71 uA at ff, 1.32 V,
+       85 C, mostly through the replica cascode's gate divider.
+     - minor
+     - A pMOS header MPD switched by ENB (from lna_bias) opens the divider
+       while EN is low.
+     - project rows idle_ua at every corner and idle_ua_hot at ff, 1.32 V,
+       85 C (idle bench, at most 1 uA).
+   * - RV14
+     - Two notes quoted figures of earlier runs as if they were the run of
+       record.
+     - minor
+     - The stability note and the replica ratio note now say which run each
+       figure comes from.
+     - none beyond reading.
+   * - RV15
+     - RFIN had no pad in the benches.
+     - minor
+     - Every bench places the chip's pad at RFIN outside the IP: the kit's
+       diodevdd_2kv and diodevss_2kv and 60 fF (benches/pad.spice). The pad's
+       capacitance into the VSS return set K to 1.26 at 20 GHz; C2's return
+       resistor of about 9.5 ohm brings it to 1.54 at ff_cold (note "K at
+       20 GHz and NF at tt with the RFIN pad").
+     - rows s11, nf, s21, k and stress_pin.
+
+5. Findings of the review of the second plan change
+===================================================
+
+The plan's sections on the gain step, the split ground and the pad were
+reviewed against copies of the extracted decks of record. The gain step is
+not built yet, so its findings are open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - PC6
+     - Current steering alone leaves IIP3 near +1.1 dBm in low gain.
+     - serious
+     - Not built yet: iip3_low is at least 0 dBm, with a small matched pad
+       ahead of Cin as the lever.
+     - listed in signoff/pending (gain_step).
+   * - PC7
+     - A single switched resistor cannot hold the match and the noise.
+     - serious
+     - Not built yet: steering is compared with steering plus a pad.
+     - listed in signoff/pending (gain_step).
+   * - PC8
+     - 4 of 20 instances on D puts low-gain S21 above +1 dB at ff_cold.
+     - serious
+     - Not built yet: about 3 of 20 on D, with a dummy drain load.
+     - listed in signoff/pending (gain_step).
+   * - PC9
+     - The RFIN pad takes M1's gate past its rating at 0 dBm.
+     - serious
+     - The match retuned with the pad (Ls 0.28 nH, a lower QL) gives M1's
+       VGS 1.522 V at 0 dBm at ss_cold, against 1.576 V before the pad.
+     - row stress_pin at every corner (stress bench, extracted).
+   * - PC10
+     - A low-gain power row held to a difference of zero cannot be written.
+     - minor
+     - Not built yet: the wake deck will print the ratio of the two powers.
+     - listed in signoff/pending (gain_step).

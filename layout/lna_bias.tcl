@@ -10,7 +10,7 @@
 # ------------------------------------------------------------------------------
 set size(MP1)   {w 8    l 0.5   ng 4}
 set size(MP2)   {w 8    l 0.5   ng 4}
-set size(MP3)   {w 78   l 0.5   ng 39}
+set size(MP3)   {w 76   l 0.5   ng 38}
 set size(MP4)   {w 0.15 l 1     ng 1}
 set size(MP5)   {w 0.5  l 0.13  ng 1}
 set size(MP6)   {w 0.5  l 0.5   ng 1}
@@ -99,20 +99,25 @@ proc place {name cell x y params} {
 proc right {name} { lindex $::bbox($name) 2 }
 proc top {name}   { lindex $::bbox($name) 3 }
 
-# One finger's width from the schematic's total, as the generator wants it
-proc mos_params {name parts side} {
+# One finger's width from the schematic's total, as the generator wants it.
+# A device split into parts of unequal size lists each part's fingers.
+proc mos_params {name parts side {fingers ""}} {
     dict with ::size($name) {}
-    if {$ng % $parts != 0} {
-        error "$name: ng $ng does not split into $parts parts"
+    if {$fingers eq ""} {
+        if {$ng % $parts != 0} {
+            error "$name: ng $ng does not split into $parts parts"
+        }
+        set fingers [expr {$ng / $parts}]
     }
     set gate_top [expr {$side eq "n" ? 1 : 0}]
-    list w [expr {double($w) / $ng}] l $l nf [expr {$ng / $parts}] \
+    list w [expr {double($w) / $ng}] l $l nf $fingers \
         topc $gate_top botc [expr {1 - $gate_top}] viasrc 0 viadrn 0 viagate 0
 }
 
 proc place_mos {name cell side x parts} {
     set y [expr {$side eq "n" ? $::row_n_y : $::row_p_y}]
-    place $name sg13_lv_$cell $x $y [mos_params [lindex [split $name _] 0] $parts $side]
+    set fingers [expr {[info exists ::part_fingers($name)] ? $::part_fingers($name) : ""}]
+    place $name sg13_lv_$cell $x $y [mos_params [lindex [split $name _] 0] $parts $side $fingers]
     expr {[right $name] + $::gap}
 }
 
@@ -344,7 +349,12 @@ foreach net $tracks {
 set row_p_y [expr {$y + 2.5}]
 
 # P row: MP3 / MP1 / MP2 / MP3 / MP2 / MP1 / MP3, so the pair and the mirror
-# share one centroid, then start-up and enable
+# share one centroid, then start-up and enable. MP3's 38 fingers split 13,
+# 12 and 13, which keeps the row symmetric about its middle.
+array set part_fingers {MP3_A 13 MP3_B 12 MP3_C 13}
+if {$part_fingers(MP3_A) + $part_fingers(MP3_B) + $part_fingers(MP3_C) != [dict get $size(MP3) ng]} {
+    error "MP3's parts do not add up to its [dict get $size(MP3) ng] fingers"
+}
 set x 2.0
 foreach name {MP3_A MP1_A MP2_A MP3_B MP2_B MP1_B MP3_C} {
     set parts [expr {[string match MP3_* $name] ? 3 : 2}]

@@ -26,9 +26,13 @@ set ra_w        0.5
 set ra_l        30.0
 set rbb_w       0.5
 set rbb_l       46.0
+set rsnb_w      4.0
+set rsnb_l      1.8
 set cg2_side    51.6
 set cdec_side   57.7
 set cdec_count  2
+set csnb_side   57.7
+set csnb_count  4
 
 set cell        lna_cascode
 
@@ -39,33 +43,7 @@ set replica_columns 5
 # ------------------------------------------------------------------------------
 # Drawing helpers (microns)
 # ------------------------------------------------------------------------------
-proc snap {value} {
-    expr {round($value * 200.0) / 200.0}
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [snap $x1] [snap $y1] [snap $x2] [snap $y2]
-    paint $layer
-}
-
-# Metal and vias from metal$from up to metal$to over one box. The cuts sit
-# inside the box because TopMetal1 must enclose TopVia1 by 0.42 um.
-proc stack {from to x1 y1 x2 y2} {
-    for {set level $from} {$level <= $to} {incr level} {
-        rect m$level $x1 $y1 $x2 $y2
-    }
-    for {set level $from} {$level < $to} {incr level} {
-        set inset [expr {$level == 5 ? 0.45 : 0.06}]
-        rect via$level [expr {$x1 + $inset}] [expr {$y1 + $inset}] \
-                       [expr {$x2 - $inset}] [expr {$y2 - $inset}]
-    }
-}
-
-proc pin {name layer x1 y1 x2 y2} {
-    box values [snap $x1] [snap $y1] [snap $x2] [snap $y2]
-    label $name c $layer
-    port make
-}
+source [file join [file dirname [file normalize [info script]]] draw.tcl]
 
 # RF transistor placed by the lower-left corner of its abutment box
 proc rf_nmos {name x y nf {options {}}} {
@@ -481,9 +459,9 @@ rect m2 $g2_left $g2_low $main_right $g2_high
 # ------------------------------------------------------------------------------
 set cap_gap 4.0
 set cap_y1  [expr {$g2b_high + 6.0}]
-set slot    [expr {max($cg2_side, $cdec_side) + 1.2 + $cap_gap}]
+set slot    [expr {max($cg2_side, $cdec_side, $csnb_side) + 1.2 + $cap_gap}]
 
-# Slots: CG2 and the CDEC row
+# Slots: CG2 and the CDEC row first, the CSNB rows above it
 set columns_per_row 4
 if {$cdec_count + 1 > $columns_per_row} {
     error "CG2 and $cdec_count CDEC do not fit a row of $columns_per_row"
@@ -497,6 +475,12 @@ foreach cap $caps {
     lassign $cap name side bottom top
     set place($index) [list $name [expr {$index * $slot}] $cap_y1 $side $bottom $top]
     incr index
+}
+for {set i 0} {$i < $csnb_count} {incr i} {
+    set row    [expr {1 + $i / $columns_per_row}]
+    set column [expr {$i % $columns_per_row}]
+    set place([expr {$row * $columns_per_row + $column}]) \
+        [list CSNB_$i [expr {$column * $slot}] [expr {$cap_y1 + $row * $slot}] $csnb_side SNB VDD]
 }
 
 foreach index [lsort -integer [array names place]] {
@@ -572,6 +556,18 @@ rect m6 $g2_x1 $tab_low 6.0 $tab_high
 stack 4 6 $g2_x1 $tab_low $g2_x2 $tab_high
 rect m4 $g2_x1 $g2_low $g2_x2 $tab_high
 stack 2 4 $g2_x1 [expr {$g2_low + 0.2}] $g2_x2 [expr {$g2_high - 0.2}]
+
+# RSNB between the VSS plate of CG2 and the SNB plate above it
+set rsnb_x  [expr {$cg2_plate - 8.0}]
+set rsnb_yc [expr {($cap_y1 + $cg2_plate + $cap_y1 + $slot) / 2.0}]
+set rsnb_half [resistor rsil RSNB $rsnb_x $rsnb_yc $rsnb_w $rsnb_l]
+set term_half [expr {$rsnb_w / 2.0 - 0.1}]
+set low_term  [expr {$rsnb_yc - $rsnb_half}]
+set high_term [expr {$rsnb_yc + $rsnb_half}]
+stack 2 5 [expr {$rsnb_x - $term_half}] [expr {$low_term - 2.0}] [expr {$rsnb_x + $term_half}] [expr {$low_term + 0.25}]
+rect m5 [expr {$rsnb_x - $term_half}] [expr {$cap_y1 + $cg2_plate - 1.0}] [expr {$rsnb_x + $term_half}] [expr {$low_term + 0.25}]
+stack 2 5 [expr {$rsnb_x - $term_half}] [expr {$high_term - 0.25}] [expr {$rsnb_x + $term_half}] [expr {$high_term + 2.0}]
+rect m5 [expr {$rsnb_x - $term_half}] [expr {$high_term - 0.25}] [expr {$rsnb_x + $term_half}] [expr {$cap_y1 + $slot + 2.0}]
 
 # ------------------------------------------------------------------------------
 # Replica cascode divider and its header right of the array

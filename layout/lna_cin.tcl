@@ -7,23 +7,7 @@
 set cin_side    40.7
 set cell        lna_cin
 
-# ------------------------------------------------------------------------------
-# Drawing helpers (microns)
-# ------------------------------------------------------------------------------
-proc snap {value} {
-    expr {round($value * 200.0) / 200.0}
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [snap $x1] [snap $y1] [snap $x2] [snap $y2]
-    paint $layer
-}
-
-proc pin {name layer x1 y1 x2 y2} {
-    box values [snap $x1] [snap $y1] [snap $x2] [snap $y2]
-    label $name c $layer
-    port make
-}
+source [file join [file dirname [file normalize [info script]]] draw.tcl]
 
 load $cell -silent
 box values 0 0 0 0

@@ -8,9 +8,9 @@
 # ------------------------------------------------------------------------------
 # Device sizes, as in circuit/lna_output.sch
 # ------------------------------------------------------------------------------
-set c1_side     11.6
-set c2_side     20.5
-set rc2_w       65.0
+set c1_side     12.5
+set c2_side     16.0
+set rc2_w       21.0
 set rc2_l       0.5
 set ro_w        1.0
 set ro_l        2.0
@@ -23,33 +23,7 @@ set cell        lna_output
 # ------------------------------------------------------------------------------
 # Drawing helpers (microns)
 # ------------------------------------------------------------------------------
-proc snap {value} {
-    expr {round($value * 200.0) / 200.0}
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [snap $x1] [snap $y1] [snap $x2] [snap $y2]
-    paint $layer
-}
-
-# Metal and vias from metal$from up to metal$to over one box, each cut set
-# inside by its own enclosure (TopVia1 0.42 um, the lower vias 0.06 um)
-proc stack {from to x1 y1 x2 y2} {
-    for {set level $from} {$level <= $to} {incr level} {
-        rect m$level $x1 $y1 $x2 $y2
-    }
-    for {set level $from} {$level < $to} {incr level} {
-        set inset [expr {$level == 5 ? 0.45 : 0.06}]
-        rect via$level [expr {$x1 + $inset}] [expr {$y1 + $inset}] \
-                       [expr {$x2 - $inset}] [expr {$y2 - $inset}]
-    }
-}
-
-proc pin {name layer x1 y1 x2 y2} {
-    box values [snap $x1] [snap $y1] [snap $x2] [snap $y2]
-    label $name c $layer
-    port make
-}
+source [file join [file dirname [file normalize [info script]]] draw.tcl]
 
 # Kit device placed by its lower-left corner; returns its bounding box
 proc place {name type x y args} {
@@ -159,7 +133,8 @@ set pad_low  [expr {$ro_yc - $head - 1.9}]
 rect m2 [expr {$ro_xc - $pad_half}] $pad_low [expr {$ro_xc + $pad_half}] [expr {$ro_yc - $head}]
 stack 2 5 [expr {$ro_xc - $pad_half}] $pad_low [expr {$ro_xc + $pad_half}] [expr {$ro_yc - $head - 0.3}]
 rect m5 $rfout_x1 $rfout_high $rfout_x2 [expr {$pad_low + 1.0}]
-set top_edge [expr {$c2_y + $c2_plate + 1.0}]
+# OSH leaves above C2 or 2 um above RO's head, whichever is higher
+set top_edge [expr {max($c2_y + $c2_plate + 1.0, $ro_yc + $head + 2.0)}]
 rect m2 [expr {$ro_xc - $pad_half}] [expr {$ro_yc + $head}] [expr {$ro_xc + $pad_half}] $top_edge
 
 # ------------------------------------------------------------------------------

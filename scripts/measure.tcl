@@ -454,16 +454,7 @@ proc measure::tone_amplitude {times values frequency from periods} {
     if {$from < [lindex $times 0] || $to > [lindex $times end]} {
         error "window [format %.4g $from] to [format %.4g $to] s is outside the waveform"
     }
-    set ts [list $from]
-    set vs [list [measure::at $times $values $from]]
-    foreach t $times v $values {
-        if {$t > $from && $t < $to} {
-            lappend ts $t
-            lappend vs $v
-        }
-    }
-    lappend ts $to
-    lappend vs [measure::at $times $values $to]
+    lassign [measure::window $times $values $from $to] ts vs
     if {[llength $ts] < 8 * $periods} {
         error "fewer than 8 points a period in the window from [format %.4g $from] s"
     }
@@ -526,6 +517,22 @@ proc measure::at {times values t} {
     expr {$va + ($vb - $va) * ($t - $ta) / ($tb - $ta)}
 }
 
+# Samples strictly inside from and to, with both ends interpolated: a list
+# of the times and the values
+proc measure::window {times values from to} {
+    set ts [list $from]
+    set vs [list [measure::at $times $values $from]]
+    foreach t $times v $values {
+        if {$t > $from && $t < $to} {
+            lappend ts $t
+            lappend vs $v
+        }
+    }
+    lappend ts $to
+    lappend vs [measure::at $times $values $to]
+    list $ts $vs
+}
+
 # First time the waveform rises through level
 proc measure::rising {times values level} {
     set count [llength $times]
@@ -546,16 +553,7 @@ proc measure::mean {times values from to} {
     if {$to <= $from} {
         error "empty averaging window"
     }
-    set ts [list $from]
-    set vs [list [measure::at $times $values $from]]
-    foreach t $times v $values {
-        if {$t > $from && $t < $to} {
-            lappend ts $t
-            lappend vs $v
-        }
-    }
-    lappend ts $to
-    lappend vs [measure::at $times $values $to]
+    lassign [measure::window $times $values $from $to] ts vs
 
     set area 0.0
     for {set k 1} {$k < [llength $ts]} {incr k} {

@@ -29,3 +29,6 @@ Fix
    -216.5 against -215.8 ohm imaginary at tt). The extracted figures now stay
    within 8 ohm of the schematic tank's at every corner. The schematic of
    lna_output alone, whose clamp reads light, resonates 190 MHz higher.
+
+   The tap was later moved to C1 12.5 um and C2 16 um, below the load of the
+   largest S21, for IIP3 (note "IIP3 and P1dB set at the drain").

@@ -42,13 +42,22 @@ Dampers
    C2's return resistor (3.1 ohm)      0.203 ff_cold   0.608 ff_cold   14.512 dB
    ==================================  ==============  ==============  ===============
 
-   The snubber was removed: K rose at every corner and with every bond
-   wire from 0.5 to 2 nH, S21 rose 0.15 dB, and lna_cascode shrank from
-   39303 um2 to 17408 um2 (area printed by ``signoff run
-   signoff/lna_cascode.toml``). C2's return resistor stays, because K
-   falls below 1 without it. The RFOUT shunt stays, because without it
-   abs(delta) reaches 0.997 near 0.1 GHz, where the output is open, and K
-   with 0.3 nH returns falls to 1.07.
+   The snubber looked removable on these runs: K rose at every corner and
+   with every bond wire from 0.5 to 2 nH, S21 rose 0.15 dB, and lna_cascode
+   shrank from 39303 um2 to 17408 um2 (area printed by ``signoff run
+   signoff/lna_cascode.toml``). It was removed, and then put back, because
+   the returns had only been tried at 0.1 nH and above. With the snubber
+   removed, a VSS return of 0.05 nH gave K = -2.56 at 1.4 GHz at tt (abs(S11)
+   above 1) and 0.01 nH on both returns K = -32.8, where the supply bond
+   wire rings against the undamped decoupling. With the snubber the same
+   runs give K 1.41 and 4.01 (rf bench with ``--at l_return=...``, extracted
+   core with the pad). ``make stability_sweep`` now starts at 0.01 nH, so a
+   ground better than the benches' cannot hide a resonance again.
+
+   C2's return resistor stays, because K falls below 1 without it. The
+   RFOUT shunt stays, because without it abs(delta) reaches 0.997 near
+   0.1 GHz, where the output is open, and K with 0.3 nH returns falls to
+   1.07.
 
    A first run of the snubber's removal stopped at ff_cold with "timestep
    too small" in the operating point. The capacitors had been deleted from
@@ -61,7 +70,8 @@ Pad
    returns through VSS. It takes K from 2.62 to 1.33 at tt, least at 20 GHz
    at every corner, because its capacitance couples the input into the VSS
    return that Ls shares. With the same pad returned to the board's ground
-   K stays at 2.62. The figures of record with the pad are in the
-   datasheet's operating conditions. K stays above 1.25 with 0.1 nH on
-   each return and above 1.06 with 0.3 nH on both, but below the 1.5 aimed
-   at, because the pad's ground is the IP's own.
+   K stays at 2.62. With C2's return resistor at about 9.5 ohm, K is at
+   least 1.538 with 0.1 nH on each return and 1.108 with 0.3 nH on both
+   (run of record, ``signoff run signoff/lna.toml``); the steps are in the
+   note "K at 20 GHz and NF at tt with the RFIN pad", and the sweep of both
+   returns is in the datasheet's operating conditions.

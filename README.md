@@ -4,60 +4,68 @@ A 5.725 to 5.925 GHz low-noise amplifier for the receiver of a WiMAX radio on
 IHP SG13G2, supplied from 1.2 V. It is the inductively degenerated cascode
 common-source LNA of "The Design of Cascode, Shunt feedback Low Noise Amplifiers
 in 180nm Technology for WiMAX Applications" (section "Cascode Common Source
-Amplifier"), ported from 180 nm CMOS at 1 V to the sg13_lv devices. This
-release draws the core (the cascode pair with its replica and decoupling, and
-the bias) in Magic, and every bench simulates the extracted core at every
-corner. The inductors, Cin, C1 and C2 stay off the core. A real-number
+Amplifier"), ported from 180 nm CMOS at 1 V to the sg13_lv devices. Every
+device except the inductors is drawn in Magic, and every bench simulates the
+extracted leaves at every corner. The amplifier has two grounds: VSS for the
+input stage, the bias and the substrate, and VSSO, metal only, for the
+decoupling, the cascode gate and the output network's returns. A real-number
 SystemVerilog model of the whole amplifier, with parameters taken from block
 simulations at each corner, serves the receiver's system simulations.
 
 ## Block diagram
 
 ```
-            lna_match                 lna_cascode (drawn)                  lna_tank
+          lna_match                 lna_cascode (drawn)                 lna_tank
 
-  RFIN --Cin--Lg--+-- G ---- M1 (20 x 3 x 2 um)             VDD --Ld--+--MCL (clamp to VDD)
-                  |          |  X                                      |
-                  |          M2 (20 x 3 x 2 um) --------------- D -----+--C1--+-- RFOUT
-                  |          |  gate G2: 2 kohm to VDD, 4 pF                  C2, 3 ohm
-                  |          S        replica MB + MBC, MBC gate on           23 ohm + 2.5 nH
-                  |          Ls       VB + 0.6 (VDD - VB)                      VSS
-                  |          VSS
-                  +-- RB 31 kohm -- VB (replica current 0.25 mA) -- lna_bias (drawn)
-                  |                                                   |
-                 gate clamp to VSS while EN is low                    EN
+RFIN --Lg--A--Cin--+-- G -- M1 (20 x 3 x 2 um)            VDD --Ld--+
+    (pad)   lna_cin|         |  X                                   |
+                   |         M2 (20 x 3 x 2 um) ------------- D ----+-- lna_output (drawn):
+                   |         |  G2: 2 kohm to VDD, 4 pF to VSSO         C1, C2 with 3.1 ohm to
+                   |         S      replica MB (3 fingers, mid-row)      VSSO, 23 ohm to OSH,
+                   |         Ls     + MBC, gate divider switched by ENB  clamp MCL to VDD
+                   |         VSS    decoupling and snubber to VSSO        |
+                   +-- RB 31 kohm -- VB (replica 0.375 mA) -- lna_bias    +-- RFOUT
+                   |                                 (drawn)  |  ENB      OSH --2.5 nH-- VSSO
+                  gate clamp to VSS while EN is low           EN
 ```
 
-The four leaf blocks are xschem schematics in `circuit/`. The top cell `lna`
-(`circuit/lna.spice`, pins RFIN RFOUT EN VDD VSS) is hand-written SPICE with the
-estimated loads of the routes from the core to the inductors and the pads. The
-inductors are `circuit/ind_q10.spice`, a lumped model with Q = 10 at 5.825 GHz
-and a spiral's loss over frequency. `layout/lna_cascode.tcl` and
-`layout/lna_bias.tcl` draw the core with the kit's device generators.
+The drawn leaves are lna_cin, lna_cascode, lna_bias and lna_output, each an
+xschem schematic in `circuit/` with a Magic Tcl script in `layout/`. The
+levels above them are hand-written SPICE: `circuit/lna_match.spice` (Lg, Cin,
+Ls), `circuit/lna_tank.spice` (Ld, the output network, the RFOUT shunt's
+inductor) and the top cell `circuit/lna.spice` (pins RFIN RFOUT EN VDD VSS
+VSSO) with the estimated loads of the routes to the inductors and the pads.
+The inductors are `circuit/ind_q10.spice`, a lumped model with Q = 10 at
+5.825 GHz and a spiral's loss over frequency, given to the sign-off as a
+SPICE include. Every bench places the chip's RFIN pad outside the IP
+(`benches/pad.spice`: the kit's diodevdd_2kv and diodevss_2kv and 60 fF).
 
 ## Results
 
-The table gives each row of the specification at tt (1.2 V, 27 C) with its
-limit, from the extracted lna_cascode and lna_bias with lna_match and lna_tank
-as schematics. All figures come from one `signoff run signoff/lna.toml` of
-`make test` (benches rf, iip3, wake and model). The datasheet,
-`doc/datasheet.rst`, gives every corner.
+The table gives each row of the specification and the project's own rows at
+tt (1.2 V, 27 C) with its limit, from one `signoff run signoff/lna.toml` of
+`make test`, with every drawn leaf from its layout's extraction. The
+datasheet, `doc/datasheet.rst`, gives every corner.
 
-| Figure                              | tt value (extracted) | Limit            |
-|-------------------------------------|---------------------:|------------------|
-| S21, least in band                  | 13.52 dB             | at least 11 dB   |
-| S11, largest in band                | -10.64 dB            | at most -8 dB    |
-| NF, largest in band                 | 1.76 dB              | at most 4.0 dB   |
-| Rollett K, 0.1 to 20 GHz            | 1.164                | above 1          |
-| \|delta\|, 0.1 to 20 GHz            | 0.822                | below 1          |
-| IIP3, 5.775 and 5.875 GHz           | -6.08 dBm            | at least -10 dBm |
-| Transient gain at 5.825 GHz         | 13.61 dB             | at least 11 dB   |
-| Enable to settled current           | 413 ns               | at most 1000 ns  |
-| Supply power                        | 8.95 mW              | at most 14 mW    |
-| Model S21 against transistors, 5.9 GHz | 0.033 dB          | at most 0.5 dB   |
+| Figure                                  | tt value (extracted) | Limit               |
+|-----------------------------------------|---------------------:|---------------------|
+| S21, least in band                      | 13.934 dB            | at least 11 dB      |
+| S11, largest in band                    | -14.952 dB           | at most -8 dB       |
+| NF, largest in band                     | 1.914 dB             | at most 4.0 dB      |
+| Rollett K, 0.1 to 20 GHz                | 1.558                | above 1             |
+| K with 0.3 nH on both returns           | 1.119                | above 1 (project)   |
+| \|delta\|, 0.1 to 20 GHz                | 0.7512               | below 1             |
+| IIP3, 5.775 and 5.875 GHz               | -3.428 dBm           | at least -10 dBm    |
+| Input P1dB, 5.825 GHz                   | -17.963 dBm          | stretch: -18 dBm    |
+| Transient gain at 5.825 GHz             | 14.134 dB            | at least 11 dB      |
+| Enable to settled current               | 408 ns               | at most 1000 ns     |
+| Supply power                            | 9.158 mW             | at most 14 mW       |
+| Supply current with EN low              | 0.018 uA             | at most 1 uA (project) |
+| Model S21 against transistors, 5.9 GHz  | 0.028 dB             | at most 0.5 dB      |
 
-The real-number model agrees with the transistors' S21 at 5.9 GHz within
-0.09 dB at every corner (0.086 dB at ss_hot). `signoff/pending` lists what is
+The worst corner is ss_hot for S21 (12.01 dB) and NF (2.489 dB), and
+ff_cold for K (1.538). The real-number model agrees with the transistors' S21
+at 5.9 GHz within 0.029 dB at every corner. `signoff/pending` lists what is
 still unmet, and CI prints it.
 
 ## Real-number model
@@ -81,32 +89,32 @@ equations are described in section 6 of the datasheet.
 | `rfout_q` | output    | real  | wave into the 50 ohm load, quadrature part (V)|
 
 The parameters come from block simulations at each corner (model bench of
-`signoff/lna.toml`, extracted core). The tt column is below, and the datasheet
+`signoff/lna.toml`, extracted leaves). The tt column is below, and the datasheet
 gives every corner.
 
 | Parameter   | tt value   | Meaning                                        |
 |-------------|-----------:|------------------------------------------------|
 | `FC_HZ`     | 5.825e9    | carrier of the envelope                        |
 | `STEP_PS`   | 10         | sample step, sets the noise bandwidth          |
-| `GAIN_DB`   | 13.686     | \|S21\| at the carrier (dB)                    |
-| `F_IN_HZ`   | 5.2461e9   | input resonance, match with M1                 |
-| `Q_IN`      | 1.210      | its Q                                          |
-| `F_TANK_HZ` | 5.8034e9   | drain tank with the cascode attached           |
-| `Q_TANK`    | 3.735      | its Q                                          |
-| `IIP3_DBM`  | -6.081     | input IIP3 (dBm)                               |
-| `NF_DB`     | 1.737      | noise figure at the carrier (dB)               |
-| `DELAY_NS`  | 115.4      | EN rising to the start of the gain             |
-| `TAU_NS`    | 95.7       | time constant of the wake-up                   |
+| `GAIN_DB`   | 14.193     | \|S21\| at the carrier (dB)                    |
+| `F_IN_HZ`   | 5.3464e9   | input resonance, match with M1                 |
+| `Q_IN`      | 1.400      | its Q                                          |
+| `F_TANK_HZ` | 5.7312e9   | drain tank with the cascode attached           |
+| `Q_TANK`    | 3.481      | its Q                                          |
+| `IIP3_DBM`  | -3.428     | input IIP3 (dBm)                               |
+| `NF_DB`     | 1.878      | noise figure at the carrier (dB)               |
+| `DELAY_NS`  | 116.8      | EN rising to the start of the gain             |
+| `TAU_NS`    | 95.1       | time constant of the wake-up                   |
 | `SEED`      | 1          | seed of the noise generator                    |
 
 An instance at tt in a receiver testbench:
 
 ```systemverilog
 lna_rnm #(
-    .GAIN_DB  (13.686),  .F_IN_HZ  (5.2461e9), .Q_IN  (1.210),
-    .F_TANK_HZ(5.8034e9), .Q_TANK  (3.735),
-    .IIP3_DBM (-6.081),  .NF_DB    (1.737),
-    .DELAY_NS (115.4),   .TAU_NS   (95.7),     .SEED  (7)
+    .GAIN_DB  (14.193),  .F_IN_HZ  (5.3464e9), .Q_IN  (1.400),
+    .F_TANK_HZ(5.7312e9), .Q_TANK  (3.481),
+    .IIP3_DBM (-3.428),  .NF_DB    (1.878),
+    .DELAY_NS (116.8),   .TAU_NS   (95.1),     .SEED  (7)
 ) lna (
     .rfin_i (antenna_i), .rfin_q (antenna_q), .en (rx_enable),
     .rfout_i(lna_out_i), .rfout_q(lna_out_q)
@@ -120,19 +128,19 @@ testbench (`model/lna_rnm_tb.sv`) includes. Compile with `iverilog -g2012`.
 
 ## Use
 
-`make` netlists every schematic with xschem and prints the tt S-parameter and
-noise table. `make test` is the project's test command and what CI runs.
+`make` netlists every leaf schematic with xschem and prints the tt
+S-parameter and noise table. `make test` is the project's test command and what CI runs.
 
 | Target                 | What it does                                                                  |
 |------------------------|-------------------------------------------------------------------------------|
 | `make`                 | netlists in build/netlist, then the rf bench at tt                            |
-| `make layout`          | both layouts from their Magic scripts into build/layout                       |
+| `make layout`          | the four layouts from their Magic scripts into build/layout                   |
 | `make test`            | Tcl test suites, `make size`, `make layout_rules`, then `signoff run` on each configuration in signoff/ |
 | `make size`            | fT of one M1 instance (benches/ft.sp) and the sizes from scripts/size_lna.tcl |
 | `make layout_rules`    | the project's own measurement of LU.b and the wide-line spacing rules         |
 | `make headroom`        | VDS above VDSAT of M1, M2, MB, MBC and MP3 at every corner and crossing       |
-| `make crossings`       | the rf, cascode and bias benches at the four crossings                        |
-| `make stability_sweep` | least K against the VSS return and the VDD bond wire at tt and ff_cold        |
+| `make crossings`       | the rf, cascode, bias, output and cin benches at the four crossings           |
+| `make stability_sweep` | least K against the VSS and VSSO returns and the VDD bond wire, tt and ff_cold |
 | `make ft_extracted`    | gate resistance and fT of the M1 array: schematic, merged and finger by finger |
 | `make model_sweep`     | compression and two-tone sweep of the model at tt, from -40 to 0 dBm          |
 | `make touchstone`      | one Touchstone file per corner from the rf bench, build/touchstone/lna_CORNER.s2p |
