@@ -205,7 +205,7 @@ stability_plot: $(EXTRACTED)
 	done
 	gnuplot -e "tt='build/plots/stability_tt.dat'; ff_cold='build/plots/stability_ff_cold.dat'" doc/plots/stability.gp
 
-# supply current and output envelope from EN, about 15 minutes at tt
+# supply current and output envelope from EN, about 30 minutes at tt
 wake_plot: $(EXTRACTED)
 	signoff sim $(CROSSINGS) wake_plot --corner tt --samples 0
 	gnuplot -e "run='$(WAKE_RUN)'" doc/plots/wake.gp

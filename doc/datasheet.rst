@@ -18,24 +18,40 @@ bias sets the current of a replica of M1 and feeds its gate voltage to M1
 through 31 kohm of rhigh. The replica's cascode MBC takes its gate from a
 divider at VB + 0.6 (VDD - VB), which keeps both replica devices in saturation
 from 1.08 to 1.32 V. The tank Ld resonates at the band centre, and the tapped
-pair C1 and C2 transforms the 50 ohm load up to the tank's loss. A pMOS clamp
-from D to VDD limits the drain's crest under a strong input. EN switches the
-bias, and with it the amplifier. While EN is low a clamp holds the gate of M1
-at VSS.
+pair C1 and C2 transforms the 50 ohm load up to D. A pMOS clamp from D to VDD
+limits the drain's crest under a strong input. EN switches the bias, and with
+it the amplifier. While EN is low a clamp holds the gate of M1 at VSS and a
+header opens the replica cascode's divider, so the disabled amplifier draws
+less than 1 uA at every corner (0.49 uA at ff, 1.32 V, 85 C).
 
-The core is drawn: lna_cascode (M1, M2, the replica, the cascode gate and the
-supply decoupling) and lna_bias (the reference, start-up, enable and gate
-feed). Lg, Ls, Ld, Cin, C1, C2 and the drain clamp stay off the core. A
-real-number SystemVerilog model of the whole amplifier (section 6) serves the
-receiver's system simulations. Each figure below says where it comes from:
+The amplifier has two grounds. VSS carries Ls, the bias and the substrate.
+VSSO is metal only, with no substrate tie, and carries the supply decoupling
+and snubber, the cascode gate capacitor CG2 and the output network's
+returns. M2's gate is the cascode's AC ground, and with one shared return
+it coupled the output back into M1's gate loop.
 
-- extracted: the extracted lna_cascode and lna_bias with lna_match and
-  lna_tank as schematics, which is what signoff/lna.toml simulates. signoff
-  marks these rows "on the schematic" because the two off-core blocks have no
-  layout.
-- schematic: every block from its schematic (``--schematic``).
+Every device except the inductors is drawn: lna_cin (the DC block Cin),
+lna_cascode (M1, M2, the replica, the cascode gate, the decoupling and the
+snubber), lna_bias (the reference, start-up, enable and gate feed) and
+lna_output (C1, C2, their resistors and the drain clamp). The inductors Lg,
+Ls, Ld and the RFOUT shunt's 2.5 nH are a model (circuit/ind_q10.spice)
+placed by the SPICE levels lna_match and lna_tank. A real-number
+SystemVerilog model of the whole amplifier (section 6) serves the receiver's
+system simulations. Each figure below says where it comes from:
+
+- extracted: every drawn leaf from its layout's extraction (lna_cascode from
+  the merged extraction of section 10), with the inductor model, which is
+  what signoff/lna.toml simulates. signoff's values.csv labels these rows
+  "configured", its word for a row of a models configuration with no cell
+  from its schematic.
+- schematic: every leaf from its schematic (``--schematic``).
 - model: the real-number model, with its parameters from block simulations
-  of the extracted core at the same corner.
+  of the extracted leaves at the same corner.
+
+Every bench places the chip's RFIN pad outside the IP: the kit's
+diodevdd_2kv and diodevss_2kv to VDD and VSS and 60 fF to VSS
+(benches/pad.spice). The kit's bondpad model is an empty placeholder, so the
+pad's 60 fF is an estimate. The figures assume that pad.
 
 2. Pins
 =======
@@ -53,10 +69,10 @@ operation.
    * - RFIN
      - input
      - DC blocked by Cin, at most 0 dBm of RF from 50 ohm
-     - RF input, 50 ohm, AC coupled by Cin (2.49 pF)
+     - RF input, 50 ohm, to Lg and then Cin (2.49 pF)
    * - RFOUT
      - output
-     - 0 V DC (shunt of 23 ohm and 2.5 nH to VSS)
+     - 0 V DC (shunt of 23 ohm and 2.5 nH to VSSO)
      - RF output, 50 ohm, AC coupled by C1
    * - EN
      - input
@@ -69,7 +85,15 @@ operation.
    * - VSS
      - ground
      - 0 V
-     - ground and substrate, returned through at most 0.1 nH
+     - input stage (Ls), bias, the pad's ESD diodes and the substrate
+   * - VSSO
+     - ground
+     - 0 V
+     - decoupling, snubber, cascode gate capacitor and the output network's
+       returns; metal only, no substrate tie
+
+VSS and VSSO must each reach the board's ground through its own return.
+Joined on the chip they would couple the output into the input loop again.
 
 3. Absolute maximum ratings
 ===========================
@@ -92,81 +116,131 @@ pins, with the pair that sets each.
      - thin-oxide gates of the enable inverter and switches
    * - RF input at RFIN, EN high
      - 0 dBm at 5.825 GHz from 50 ohm
-     - VGS of M1, 1.576 V at ss_cold (stress bench, extracted)
+     - VGS of MPD, 1.545 V at ff_cold at 0 dBm (stress bench, extracted)
    * - RF input at RFIN, EN low
      - 0 dBm at 5.825 GHz from 50 ohm
-     - VGD of the gate clamp MC, 1.378 V at ff_cold (stress bench, extracted)
+     - VGD of the gate clamp MC, 1.381 V at ff_cold (stress bench, extracted)
 
 The stress bench (``signoff sim signoff/lna.toml stress --corner X``) steps a
 5.825 GHz tone from -30 to 0 dBm with EN high and then drives 0 dBm with EN
-low, and reads every pair of every MOS from net voltages. Its highest step is
-0 dBm, so the absolute maximum input is stated at that step. The margin is
-24 mV on M1's gate at ss_cold, so a higher input is not rated. The drain
-junction of M2 reaches 2.36 V to the substrate at ff_cold and 0 dBm, above
-the model card's 1.6 V but far below the process specification's 12 V
-junction breakdown. No block can hold it, because every lv nMOS has its bulk
-on VSS.
-
-4. Operating conditions
-=======================
-
-The benches feed VDD through 1 nH and 0.5 ohm of bond wire and return VSS to
-the board's ground through 0.1 nH and 0.1 ohm, with both RF ports returned to
-the board's ground outside the VSS return. The VSS return is common to the
-input and the output loop, and it sets the stability of the amplifier. The
-next table gives the least Rollett K from 0.1 to 20 GHz against the return and
-the bond wire (``make stability_sweep``, extracted).
+low, and reads every pair of every MOS of lna_cascode, lna_bias and
+lna_output from net voltages. Its highest step is 0 dBm, so the absolute
+maximum input is stated at that step. The next table gives the largest pairs
+at 0 dBm at each corner.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - VDD wire
-     - VSS 0.05 nH
-     - VSS 0.1 nH
-     - VSS 0.2 nH
-     - VSS 0.3 nH
+     - Largest pair, EN high
+     - M1 VGS
+     - M2 VDS
+     - Largest pair, EN low
    * - tt
-     - 0.5 nH
-     - 1.458
-     - 1.11
-     - 0.8657
-     - -0.5401
-   * - tt
-     - 1 nH
-     - 1.514
-     - 1.164
-     - 0.6835
-     - -2.816
-   * - tt
-     - 2 nH
-     - 1.541
-     - 1.191
-     - 0.5984
-     - -5.702
+     - VGS of M1, 1.436 V
+     - 1.436 V
+     - 1.409 V
+     - VGD of MC, 1.269 V
+   * - ss_hot
+     - VGS of M1, 1.520 V
+     - 1.520 V
+     - 1.329 V
+     - VGD of MC, 1.168 V
+   * - ss_cold
+     - VGS of M1, 1.522 V
+     - 1.522 V
+     - 1.458 V
+     - VGD of MC, 1.155 V
    * - ff_cold
-     - 0.5 nH
-     - 1.431
-     - 1.11
-     - -0.617
-     - -8.351
-   * - ff_cold
-     - 1 nH
-     - 1.482
-     - 1.159
-     - -4.653
-     - -11.38
-   * - ff_cold
-     - 2 nH
-     - 1.507
-     - 1.096
-     - -7.576
-     - -13.95
+     - VGS of MPD, 1.545 V
+     - 1.354 V
+     - 1.434 V
+     - VGD of MC, 1.381 V
 
-The amplifier is unconditionally stable for a VSS return of at most 0.1 nH
-with any VDD bond wire from 0.5 to 2 nH. The board must keep the return at
-0.1 nH or less, which needs the exposed paddle with several down-bonds or
-flip-chip bumps. The operating conditions are summarised below.
+The drain junction of M2 reaches 2.300 V to the substrate at 0 dBm,
+above the model card's 1.6 V but far below the process specification's 12 V
+junction breakdown. No block can hold it, because every lv nMOS has its bulk
+on VSS. The pad's capacitance and the match raise the gate's swing at the
+same input, and the match with Ls of 0.28 nH (a lower QL than before the pad)
+keeps M1's VGS at 0 dBm at 1.522 V at ss_cold.
+
+4. Operating conditions
+=======================
+
+The benches feed VDD through 1 nH and 0.5 ohm of bond wire and return VSS
+and VSSO to the board's ground through 0.1 nH and 0.1 ohm each, with both RF
+ports returned to the board's ground outside them. The next table gives the
+least Rollett K from 0.1 to 20 GHz for each return, the other held at
+0.1 nH, and for both together (``make stability_sweep``, extracted, VDD bond
+wire 1 nH).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Return (nH)
+     - VSS swept, tt
+     - VSSO swept, tt
+     - both, tt
+     - VSS swept, ff_cold
+     - VSSO swept, ff_cold
+     - both, ff_cold
+   * - 0.01
+     - 2.86
+     - 3.775
+     - 4.009
+     - 2.648
+     - 3.274
+     - 3.61
+   * - 0.05
+     - 1.676
+     - 3.334
+     - 3.579
+     - 1.641
+     - 3.408
+     - 3.716
+   * - 0.1
+     - 1.558
+     - 1.558
+     - 1.558
+     - 1.538
+     - 1.538
+     - 1.538
+   * - 0.2
+     - 1.574
+     - 1.309
+     - 1.21
+     - 1.561
+     - 1.294
+     - 1.203
+   * - 0.3
+     - 1.509
+     - 1.265
+     - 1.119
+     - 1.26
+     - 1.252
+     - 1.108
+   * - 0.4
+     - 0.7509
+     - 1.249
+     - 0.477
+     - 0.4989
+     - 1.236
+     - 0.343
+   * - 0.5
+     - 0.06969
+     - 1.241
+     - 0.2472
+     - -0.06039
+     - 1.228
+     - 0.1779
+
+With the returns at 0.1 nH, a VDD bond wire of 0.5 nH gives K 1.634
+at tt and 1.613 at ff_cold, and 2 nH gives 1.525 and 1.506.
+The amplifier is unconditionally stable from 0.1 to 20 GHz for a VSS return
+of at most 0.3 nH and a VSSO return of at most 0.5 nH (the
+largest swept), and for both together up to 0.3 nH. The snubber keeps
+it stable with a return far better than the benches' (0.01 nH on both). The
+operating conditions are summarised below.
 
 .. list-table::
    :header-rows: 1
@@ -177,11 +251,14 @@ flip-chip bumps. The operating conditions are summarised below.
      - 1.08 to 1.32 V
    * - Temperature
      - -40 to 85 C
-   * - VSS return to the board's ground
-     - at most 0.1 nH
+   * - VSS and VSSO returns to the board's ground
+     - each at most 0.3 nH (VSSO up to 0.5 nH with VSS at
+       0.1 nH)
    * - VDD bond wire
      - 0.5 to 2 nH
-   * - Lg, Ls, Ld
+   * - RFIN pad
+     - diodevdd_2kv and diodevss_2kv to VDD and VSS, 60 fF to VSS
+   * - Lg, Ls, Ld and the RFOUT shunt inductor
      - Q = 10 at 5.825 GHz, with a spiral's loss over frequency
        (``doc/plots/ind_q10_q.png``)
 
@@ -191,9 +268,7 @@ flip-chip bumps. The operating conditions are summarised below.
 The corners are tt (1.2 V, 27 C), ss_hot (ss, 1.08 V, 85 C), ss_cold (ss,
 1.08 V, -40 C) and ff_cold (ff, 1.32 V, -40 C), with resistors and capacitors
 at wcs for the slow corners and bcs for the fast one. The next table is from
-one ``signoff run signoff/lna.toml`` (extracted), with the schematic's value
-beside it for the rows that extraction moved (``signoff sim signoff/lna.toml
-rf --corner X --schematic``).
+one ``signoff run signoff/lna.toml`` (extracted).
 
 .. list-table::
    :header-rows: 1
@@ -205,77 +280,83 @@ rf --corner X --schematic``).
      - ff_cold
      - Limit
    * - S21, least in band (dB)
-     - 13.524
-     - 11.947
-     - 12.646
-     - 14.473
+     - 13.934
+     - 12.01
+     - 12.658
+     - 15.249
      - at least 11
-   * - S21 on the schematic (dB)
-     - 13.189
-     - 12.007
-     - 12.479
-     - 13.842
-     -
    * - NF, largest in band (dB)
-     - 1.764
-     - 2.299
-     - 1.541
-     - 1.323
+     - 1.914
+     - 2.489
+     - 1.674
+     - 1.439
      - at most 4.0 (stretch 3 at tt)
    * - S11, largest in band (dB)
-     - -10.641
-     - -11.379
-     - -11.362
-     - -9.95
+     - -14.952
+     - -13.099
+     - -13.29
+     - -16.011
      - at most -8 (stretch -10)
-   * - S11 on the schematic (dB)
-     - -18.183
-     - -18.603
-     - -19.657
-     - -16.002
-     -
    * - Rollett K, least from 0.1 to 20 GHz
-     - 1.164
-     - 1.212
-     - 1.181
-     - 1.159
+     - 1.558
+     - 1.586
+     - 1.612
+     - 1.538
      - above 1
-   * - K on the schematic
-     - 1.329
-     - 1.404
-     - 1.391
-     - 1.311
-     -
    * - abs(delta), largest from 0.1 to 20 GHz
-     - 0.8217
-     - 0.8167
-     - 0.8145
-     - 0.8264
+     - 0.7512
+     - 0.7419
+     - 0.7385
+     - 0.7597
      - below 1
-   * - IIP3, tones at 5.775 and 5.875 GHz (dBm)
-     - -6.081
-     - -6.331
+   * - K with 0.3 nH on both returns
+     - 1.119
+     - 1.124
+     - 1.131
+     - 1.108
+     - above 1 (project row)
+   * - IIP3, tones of -35 dBm at 5.775 and 5.875 GHz (dBm)
+     - -3.428
+     - -4.509
      - not run
      - not run
      - at least -10
+   * - IIP3 from tones of -40 dBm (dBm)
+     - -3.903
+     - -4.423
+     - not run
+     - not run
+     - none (figure iip3_floor_dbm)
+   * - input P1dB at 5.825 GHz (dBm)
+     - -17.963
+     - -16.087
+     - not run
+     - not run
+     - stretch: at least -18
    * - transient gain of a -30 dBm tone (dB)
-     - 13.609
-     - 12.165
-     - 12.848
-     - 14.454
+     - 14.134
+     - 12.295
+     - 12.942
+     - 15.341
      - at least 11
    * - EN to settled current (ns)
-     - 412.7
-     - 488.25
-     - 687.95
-     - 329.78
+     - 408.35
+     - 483.65
+     - 682.46
+     - 325.88
      - at most 1000
    * - supply power at 1.2 V, 27 C (mW)
-     - 8.951
-     - 7.441
-     - 7.441
-     - 10.91
+     - 9.158
+     - 7.617
+     - 7.617
+     - 11.15
      - at most 14
+   * - supply current with EN low (uA)
+     - 0.018
+     - 0.031
+     - 0.007
+     - 0.014
+     - at most 1 (project row)
    * - highest safe RF input, EN high (dBm)
      - 0
      - 0
@@ -283,23 +364,27 @@ rf --corner X --schematic``).
      - 0
      - at least 0 (project row)
    * - largest pair at 0 dBm, EN low (V)
-     - 1.266
-     - 1.164
-     - 1.152
-     - 1.378
+     - 1.269
+     - 1.168
+     - 1.155
+     - 1.381
      - at most 1.6 (project row)
 
-The match (Lg 2.7 nH, Ls 0.25 nH) is tuned for the extracted core, whose gate
-carries about 42 fF more than the schematic's estimate, so S11 on the
-schematic sits below the band's centre. The power row is taken at 1.2 V and
-27 C with each corner's process, so the two slow columns show the same run.
-IIP3 is specified at tt and ss_hot only, and the IM3 slope between the two
-levels is 3.76 at tt and 3.11 at ss_hot. In the fixed-seed 30-sample mismatch
-run at ss_hot (extracted), all 30 samples met the S21 and NF rows. The least
-S21 of a sample was 11.800 dB and the largest NF 2.316 dB.
+The power row is taken at 1.2 V and 27 C with each corner's process, so the
+two slow columns show the same run. IIP3 is specified at tt and ss_hot only.
+The IM3 slope between the two levels is 3.444 at tt and 2.989 at
+ss_hot, and IIP3 from tones at -40 dBm agrees with the row's figure within
+0.48 dB, so the row's level is small-signal. The input P1dB comes
+from the p1db bench, a 5.825 GHz tone stepped by 1 dB every 2 ns. In the
+fixed-seed 30-sample mismatch run at ss_hot (extracted), all 30 samples met
+the S21 and NF rows. The least S21 of a sample was 11.814 dB and the
+largest NF 2.509 dB. With EN low the IP draws 0.489 uA at ff, 1.32 V,
+85 C (project row idle_ua_hot), most of it the subthreshold current of the
+bias's MN2 while MP7 holds VP at VDD.
 
 The S-parameters and the noise figure at tt and at ss_hot, the corner of the
-least S21 and the largest NF, are plotted below (``make plots``, extracted).
+least S21 and the largest NF, are plotted below (``make plots`` and ``make
+plots_corners``, extracted).
 
 .. image:: plots/sparam_tt.png
 
@@ -310,16 +395,18 @@ least S21 and the largest NF, are plotted below (``make plots``, extracted).
 .. image:: plots/nf_ss_hot.png
 
 Rollett K and abs(delta) from 0.1 to 20 GHz are plotted below at tt and at
-ff_cold, the corner of the least K (``make stability_plot``, extracted). K is
-least in the band, 1.164 at 5.2 GHz at tt and 1.159 at 5.325 GHz at ff_cold.
+ff_cold (``make stability_plot``, extracted, 0.1 nH on each return). K is
+least at 20 GHz, 1.558 at tt and 1.538 at ff_cold, where the pad's
+capacitance couples the input into the VSS return that Ls shares (note "K at
+20 GHz and NF at tt with the RFIN pad").
 
 .. image:: plots/stability.png
 
 The wake-up at tt is plotted below with a -30 dBm tone at 5.825 GHz present
 from the start and EN rising at 100 ns (``make wake_plot``, benches/wake_plot.sp,
-extracted). The output envelope reaches half its final value 131.1 ns after
-EN and 90 % after 240.3 ns, and the supply current stays within 5 % of its
-final 7.455 mA from 409 ns after EN.
+extracted). The output envelope reaches half its final value 136.40 ns after
+EN and 90 % after 251.05 ns, and the supply current stays within 5 % of its
+final 7.644 mA from 405.65 ns after EN.
 
 .. image:: plots/wake_tt.png
 
@@ -328,7 +415,6 @@ are made by ``make touchstone``, which runs the rf bench at each corner and
 writes build/touchstone/lna_CORNER.s2p with ngspice's wrs2p. They are not
 committed. The target checks each file's format and that its S21 at 5.9 GHz
 equals the bench's own figure (``s21_5g9_db``).
-
 6. Real-number model
 ====================
 
@@ -356,7 +442,7 @@ and computes, for each sample:
 
 The parameters come from block simulations at each corner, never from the
 amplifier's S21. The model bench (a command bench of signoff/lna.toml,
-``scripts/model_bench.tcl``) runs them on the extracted core:
+``scripts/model_bench.tcl``) runs them on the extracted leaves:
 
 - the input stage: the drain's short-circuit current per volt of source, with
   the input network, M1 and M2 biased (``benches/model_blocks.sp``), fitted
@@ -387,84 +473,85 @@ signoff/lna.toml``, model bench, extracted).
      - ss_cold
      - ff_cold
    * - GAIN_DB, gain at 5.825 GHz (dB)
-     - 13.686
-     - 12.205
-     - 12.890
-     - 14.560
+     - 14.193
+     - 12.358
+     - 13.003
+     - 15.403
    * - F_IN_HZ, input resonance (GHz)
-     - 5.2461
-     - 5.2912
-     - 5.2500
-     - 5.2104
+     - 5.3464
+     - 5.3673
+     - 5.3261
+     - 5.3323
    * - Q_IN
-     - 1.210
-     - 1.278
-     - 1.262
-     - 1.158
+     - 1.400
+     - 1.470
+     - 1.448
+     - 1.348
    * - F_TANK_HZ, tank resonance (GHz)
-     - 5.8034
-     - 5.7166
-     - 5.7418
-     - 5.8815
+     - 5.7312
+     - 5.6363
+     - 5.6547
+     - 5.8203
    * - Q_TANK
-     - 3.735
-     - 3.932
-     - 4.025
-     - 3.591
+     - 3.481
+     - 3.298
+     - 3.354
+     - 3.696
    * - IIP3_DBM (dBm)
-     - -6.081
-     - -6.331
-     - -5.011
-     - -6.163
+     - -3.428
+     - -4.509
+     - -3.766
+     - -4.117
    * - NF_DB (dB)
-     - 1.737
-     - 2.260
-     - 1.512
-     - 1.303
+     - 1.878
+     - 2.439
+     - 1.637
+     - 1.413
    * - DELAY_NS (ns)
-     - 115.4
-     - 140.3
-     - 219.5
-     - 91.4
+     - 116.8
+     - 142.7
+     - 222.5
+     - 92.2
    * - TAU_NS (ns)
-     - 95.7
-     - 113.0
-     - 151.0
-     - 76.6
+     - 95.1
+     - 112.3
+     - 150.2
+     - 76.2
    * - transconductance of the cascode (mS)
-     - 44.92
-     - 34.39
-     - 36.20
-     - 55.05
+     - 47.06
+     - 36.03
+     - 38.01
+     - 57.62
    * - tank impedance at the drain (ohm)
-     - 270.6
-     - 271.5
-     - 281.0
-     - 267.4
+     - 218.2
+     - 204.3
+     - 208.6
+     - 231.8
    * - S21 at 5.9 GHz, model (dB)
-     - 13.541
-     - 11.948
-     - 12.652
-     - 14.498
+     - 13.983
+     - 12.078
+     - 12.727
+     - 15.275
    * - S21 at 5.9 GHz, transistors (dB)
-     - 13.574
-     - 12.034
-     - 12.728
-     - 14.493
+     - 14.010
+     - 12.107
+     - 12.755
+     - 15.299
    * - difference (dB, row model at most 0.5)
-     - 0.033
-     - 0.086
-     - 0.075
-     - 0.004
+     - 0.028
+     - 0.029
+     - 0.028
+     - 0.025
 
 The model's own S21 at 5.9 GHz is held to the specification's gain (project
 row model_s21, at least 11 dB), because the receiver's simulations use it.
 What the model leaves out is the output that the shared VSS return carries
-while the drain is shorted, 31 dB below the signal at 5.9 GHz (figure feed_db).
-The tank resonance sits 0.08 to 0.11 GHz below the band's centre at the slow
-corners, whose capacitors are at wcs, and the input resonance sits near
-5.2 GHz with a Q of about 1.2, so the input network's gain falls slowly
-across the band.
+while the drain is shorted, 47 to 50 dB below the signal at 5.9 GHz (figure
+feed_db), against 31 dB with one shared ground.
+The tank resonance sits 0.00 to 0.19 GHz below the band's centre over the
+corners, lowest at ss_hot, because the tap was moved below the load of the
+largest S21 for IIP3, and the input resonance sits near 5.35 GHz with a Q of
+about 1.4, so S21 falls slowly towards the top of the band.
 
 The model's testbench (``model/lna_rnm_tb.sv``) runs in every model bench and
 checks the model against its parameters. Each check is printed as PASS or
@@ -493,7 +580,7 @@ next table lists the checks with the figures at tt (model).
    * - wake
      - half amplitude after EN against DELAY_NS + TAU_NS ln 2
      - 2 ns
-     - PASS, 181.9 ns
+     - PASS, 183.0 ns
    * - im3_slope
      - two tones 5 MHz either side, at IIP3 - 20 and - 25 dB
      - 3 +- 0.1
@@ -501,15 +588,15 @@ next table lists the checks with the figures at tt (model).
    * - iip3
      - extrapolated from IIP3 - 20 dB
      - 0.2 dB
-     - PASS, -6.214 dBm
+     - PASS, -3.565 dBm
    * - p1db
      - one tone stepped to 1 dB of compression, against IIP3 - 9.6 dB
      - 0.2 dB
-     - PASS, -15.703 dBm
+     - PASS, -13.055 dBm
    * - noise
      - output noise density at the carrier, 500 blocks, fixed seed
-     - 5 sigma of the estimate (0.32 dB at tt)
-     - PASS, 1.717 dB
+     - 5 sigma of the estimate (0.34 dB at tt)
+     - PASS, 1.884 dB
 
 A missing or garbled parameter file stops the testbench's compile, and a
 parameter out of range stops its run, so the bench fails (tests/model.test).
@@ -522,25 +609,28 @@ at 5.775 and 5.875 GHz. The two plots below are model figures at tt.
 
 .. image:: plots/model_two_tone.png
 
-The model's input P1dB at tt is -15.7 dBm, 9.6 dB below its IIP3, and its
-output is held at -0.7 dBm above about -11 dBm by the cubic's peak. The model
+The model's input P1dB at tt is -13.1 dBm, 9.6 dB below its IIP3, where the
+transistors' one-tone P1dB is -17.963 dBm (p1db bench, extracted). The model
 follows an ideal cubic, while the transistors' IM3 slope between -35 and
--30 dBm per tone is 3.76 at tt (iip3 bench), so the model's curves above
-about -20 dBm are an idealisation of the transistors' intercept.
+-30 dBm per tone is 3.444 at tt (iip3 bench), so the model's curves above
+about -20 dBm are an idealisation of the transistors' intercept. A second
+compression parameter is not built yet and is listed in signoff/pending.
 
 The model's wake-up follows the start-up of the bias alone. At tt its output
-reaches half amplitude 181.9 ns after EN (model testbench), while the
-transistors' output envelope reaches it after 131.1 ns (section 5), because
+reaches half amplitude 183.0 ns after EN (model testbench), while the
+transistors' output envelope reaches it after 136.40 ns (section 5), because
 the gain of M1 grows faster than its current. A receiver simulation that
 depends on the first 300 ns after EN should allow for that difference.
+
 
 7. Gain budget at ss_hot
 ========================
 
 S21 at ss_hot is the tightest binding row. The next table follows it from the
-first release to the extracted amplifier. The first five rows are from the
-note on stability with a 0.1 nH return and the note on overstress of the core
-(rf bench at ss_hot, schematic).
+first release to the extracted amplifier. The first six rows are the earlier
+releases' (note on stability with a 0.1 nH return, schematic, and the drawn
+release's run of record, extracted), the rest this release's runs (rf bench,
+extracted).
 
 .. list-table::
    :header-rows: 1
@@ -557,20 +647,23 @@ note on stability with a 0.1 nH return and the note on overstress of the core
      - 12.22 dB
    * - replica cascode gate, bias mix, match tuned for the drawn core
      - 12.00 dB
-   * - extracted core
+   * - drawn release, extracted core
      - 11.95 dB
-   * - least of 30 mismatch samples, extracted
-     - 11.80 dB
+   * - second ground VSSO, no pad (VSSO edited into that extraction)
+     - 12.69 dB
+   * - every leaf drawn, pad, match Lg 2.9 nH and Ls 0.28 nH, no snubber
+     - 12.52 dB
+   * - MP3 one finger shorter, snubber back
+     - 12.31 dB
+   * - linear tap (C1 12.5 um, C2 16 um), RC2 about 9.5 ohm
+     - 12.01 dB
+   * - least of 30 mismatch samples
+     - 11.814 dB
 
-The named lever is the bias's resistor mix. Moving the beta multiplier's
-resistor from 0.75 kohm of rppd and 2.3 kohm of rsil to 1.6 kohm and
-1.4 kohm keeps the tt current and lowers the rise of the resistor at 85 C, so
-the core current at ss_hot rises. It gained only 0.07 dB of S21 at ss_hot on
-the schematic (11.93 to 12.00 dB, rf bench with the two mixes), because M1's
-gain at 0.13 um grows slowly with current, and it took 10 mV of M1's headroom
-at ss_hot. A larger share of rppd would take M1 below its 50 mV headroom at
-ss_hot, and more current overall would do the same. The budget above 11 dB is
-0.95 dB extracted and 0.80 dB for the worst mismatch sample.
+The second ground gained about 0.7 dB, which paid for the snubber, the
+pad, MP3's lower current and the damping that K of 1.5 with the pad needs.
+The budget above the specification's 11 dB is 1.01 dB extracted and
+0.81 dB for the worst mismatch sample.
 
 8. Headroom
 ===========
@@ -592,67 +685,69 @@ and -40 C and at 1.32 V and -40 C).
      - MBC
      - MP3
    * - tt
-     - 166.0
-     - 485.3
-     - 141.3
-     - 164.9
-     - 229.3
+     - 164.0
+     - 485.5
+     - 139.3
+     - 167.3
+     - 227.6
    * - ss_hot
-     - 52.5
-     - 494.8
-     - 80.5
-     - 249.6
-     - 72.3
+     - 50.4
+     - 495.0
+     - 78.6
+     - 252.0
+     - 70.5
    * - ss_cold
-     - 84.2
-     - 554.2
-     - 90.1
-     - 332.1
-     - 136.6
+     - 82.4
+     - 554.3
+     - 88.6
+     - 333.8
+     - 135.1
    * - ff_cold
-     - 278.7
+     - 276.8
      - 477.3
-     - 203.1
-     - 88.4
-     - 386.9
+     - 201.1
+     - 90.6
+     - 385.3
    * - ff_hot_low
-     - 55.7
-     - 390.8
-     - 78.1
-     - 121.2
-     - 100.6
+     - 53.4
+     - 390.9
+     - 75.8
+     - 124.0
+     - 98.5
    * - ss_cold_high
-     - 269.5
-     - 577.5
-     - 200.9
-     - 217.6
-     - 351.9
+     - 267.7
+     - 577.6
+     - 199.3
+     - 219.5
+     - 350.5
    * - ss_cold_bcs
-     - 30.6
-     - 558.9
-     - 63.9
-     - 364.9
-     - 76.7
+     - 28.7
+     - 559.0
+     - 62.1
+     - 367.1
+     - 75.1
    * - ff_cold_wcs
-     - 340.5
-     - 474.9
-     - 232.8
-     - 53.9
-     - 451.0
+     - 338.7
+     - 475.0
+     - 231.2
+     - 55.7
+     - 449.6
 
-M1 keeps only 30.6 mV at ss_cold_bcs, where the bcs resistors raise the bias
-current by about a third and node X sits at 1.08 V less VGS of M2. A wider M2
-would hold it, at a cost of 1.6 dB of S21 at ss_hot, which the gain budget
-at ss_hot (section 7) cannot pay. Every row still holds at that crossing
-(section 9).
+M1 keeps only 28.7 mV at ss_cold_bcs, where the bcs resistors raise the
+bias current by about a third and node X sits at 1.08 V less VGS of M2. A
+wider M2 would hold it, at a cost of 1.6 dB of S21 at ss_hot, which the gain
+budget at ss_hot (section 7) cannot pay. Every row still holds at that
+crossing (section 9). MP3 has 38 fingers, one less than the ratio asks,
+because 39 took M1 to 45.4 mV at ss_hot (note on MP3's finger count).
 
 9. Crossings
 ============
 
 Each block's shortest bench was run once at each crossing with
-``make crossings`` (rf bench for lna_match and lna_tank, cascode bench for
-lna_cascode, bias bench for lna_bias, extracted core). The table gives the
-results, and every row of the specification that these benches print holds.
+``make crossings`` (rf bench for the amplifier, cascode bench for
+lna_cascode, bias bench for lna_bias, output bench for lna_output and cin
+bench for lna_cin, extracted). The table gives the results, and every row of
+the specification that these benches print holds.
 
 .. list-table::
    :header-rows: 1
@@ -665,53 +760,70 @@ results, and every row of the specification that these benches print holds.
      - ratio error (%)
      - t_on bias (ns)
      - RB (kohm)
+     - Re Z at D (ohm)
+     - Cin (ohm)
    * - ff_hot_low
-     - 12.897
-     - -9.189
-     - 2.115
-     - 1.233
-     - 0.85
-     - 231.4
+     - 13.488
+     - -13.634
+     - 2.291
+     - 1.517
+     - 0.61
+     - 231.51
      - 21.12
+     - 161.53
+     - -12.163
    * - ss_cold_high
-     - 13.569
-     - -12.138
-     - 1.424
-     - 1.131
-     - 2.22
-     - 650.4
+     - 13.749
+     - -14.978
+     - 1.549
+     - 1.61
+     - 2.07
+     - 649.14
      - 45.58
+     - 119.75
+     - -9.9639
    * - ss_cold_bcs
-     - 13.144
-     - -9.362
-     - 1.493
-     - 1.225
-     - 3.65
-     - 336.2
+     - 13.701
+     - -12.84
+     - 1.624
+     - 1.566
+     - 3.74
+     - 337.93
      - 27.50
+     - 161.89
+     - -12.169
    * - ff_cold_wcs
-     - 13.659
-     - -11.823
-     - 1.393
-     - 1.122
-     - 4.34
-     - 631.2
+     - 13.987
+     - -15.65
+     - 1.515
+     - 1.586
+     - 4.14
+     - 629.72
      - 45.59
+     - 120.18
+     - -9.9639
 
 RB is sized for 20 kohm at bcs and 85 C, where rhigh's coefficient of
 -2300 ppm/K leaves the least resistance (21.1 kohm at ff_hot_low). The
-longest start-up of the bias alone is 664.6 ns, at ss_cold
+longest start-up of the bias alone is 665.1 ns, at ss_cold
 (``signoff run signoff/lna_bias.toml``).
 
-10. Drawn core
-==============
+10. Drawn cells
+===============
 
-The core is drawn by two Magic Tcl scripts with the kit's device generators.
-In lna_cascode, M2 sits directly above M1, and the replica MB sits at the end
-of the M1 row at M1's finger width and orientation between dummies, with MBC
-above it. In lna_bias the beta multiplier's pair and its pMOS mirror are
-common-centroid. The next table gives the cells' areas from their LVS and the
-wiring capacitance of their extraction.
+Each leaf is drawn by a short Magic Tcl script with the kit's device
+generators. In lna_cascode, M2 sits directly above M1, and the replica MB is
+a 3-finger unit at M1's finger width in the middle of the M1 row with two
+dummies on each side, with MBC above it. The strips of M1 and M2 take their
+vias at one end, so that D, X and S never run side by side on one layer over
+the fingers. VSSO is a Metal5 net under the capacitors with no substrate
+tie. In lna_bias the beta multiplier's pair and its pMOS mirror share one
+centroid, MP3 split in three parts between MP1 and MP2. lna_output places
+the drain clamp's 40 fingers beside C1 and C2 with RC2 along the bottom on
+VSSO. lna_cin is Cin alone, its top plate (5.98 fF to VSS) on G and its
+bottom plate (17.5 fF) on A. The next table gives each cell's area from its
+LVS and the wiring capacitance of its extraction (``signoff run
+signoff/CELL.toml``).
 
 .. list-table::
    :header-rows: 1
@@ -719,22 +831,42 @@ wiring capacitance of their extraction.
    * - Cell
      - Area
      - Wiring capacitance
+     - Own row
+   * - lna_cin
+     - 2106 um2
+     - 26.6 fF
+     - series reactance -12.169 ohm at ff_cold
    * - lna_cascode
-     - 38047 um2
-     - 628 fF
+     - 39303 um2
+     - 676 fF
+     - replica ratio error at most 4.45 %
    * - lna_bias
-     - 4647 um2
-     - 150 fF
+     - 5097 um2
+     - 175 fF
+     - start-up at most 665.1 ns
+   * - lna_output
+     - 1874 um2
+     - 84.9 fF
+     - Re Z at D at least 117.8 ohm
+
+.. image:: plots/layout_lna_cin.png
 
 .. image:: plots/layout_lna_cascode.png
 
 .. image:: plots/layout_lna_bias.png
 
+.. image:: plots/layout_lna_output.png
+
+In the merged extraction of lna_cascode, D to X is 19.5 fF and S to X
+19.1 fF, against 50 fF each in the drawn release, and G to VSS is 56 fF, most
+of it the kit cell's own (note on the wiring across the cascode).
+
 Magic extracts each RF transistor finger by finger, with rfmode terms on
-every finger. The amplifier is signed off on the project's own netlist, in
-which scripts/merge_fingers.tcl merges each drawn device's fingers back into
-its ng device and keeps every wiring capacitance. The next table compares the
-M1 array (20 instances at 0.375 mA each, tt) from ``make ft_extracted``.
+every finger. The amplifier is signed off on the project's own netlist of
+lna_cascode, in which scripts/merge_fingers.tcl merges each drawn device's
+fingers back into its ng device and keeps every wiring capacitance. The next
+table compares the M1 array (20 instances at 0.375 mA each, tt) from
+``make ft_extracted``, run on the drawn release's core.
 
 .. list-table::
    :header-rows: 1
@@ -759,26 +891,15 @@ M1 array (20 instances at 0.375 mA each, tt) from ``make ft_extracted``.
      - 2.17 ohm
      - 164.8 fF
      - 48.0 GHz
-   * - merged, with the gate's wiring
-     -
-     - 225.0 fF
-     - 35.1 GHz
-   * - finger by finger, with the gate's wiring
-     -
-     - 274.0 fF
-     - 28.8 GHz
 
 The merged netlist matches the schematic's devices exactly. The finger-by-
 finger netlist would have given 30 % less gate resistance and 42 % more gate
-capacitance, and so a match tuned for a device that is not there. The gate's
-wiring adds 109 fF, about 42 fF more than the schematic's pre_layout estimate,
-which the match (Lg 2.7 nH, Ls 0.25 nH) is tuned for.
+capacitance, and so a match tuned for a device that is not there.
 
 The layouts also pass the project's own measurement of two kit rules
 (``make layout_rules``): every N+ area outside an NWell lies within 20 um of
-a substrate tie (worst 5.96 um in lna_bias and 1.44 um in lna_cascode), and
-no wide line on Metal1 to TopMetal2 is closer to its neighbour than the
-wide-line spacing rules allow.
+a substrate tie, and no wide line on Metal1 to TopMetal2 is closer to its
+neighbour than the wide-line spacing rules allow.
 
 11. Changes from the 180 nm design
 ==================================
@@ -797,14 +918,15 @@ of the port with the figure that shows it.
      - Figure
    * - Supply from 1.0 V to 1.2 V
      - keeps the cascode in saturation at 1.08 V and -40 C
-     - M2 keeps at least 477 mV and M1 at least 52.5 mV above VDSAT at the
+     - M2 keeps at least 477 mV and M1 at least 50.4 mV above VDSAT at the
        four corners (``make headroom``, schematic)
    * - fT and the sizes that follow
      - one M1 instance reaches fT = 43 GHz at 62.5 uA/um, about five times
        the 180 nm device's 8 GHz, so Ls falls to a few hundred pH and M1 is
        sized from Cgs at the same QL
-     - Ls 0.25 nH and Lg 2.7 nH against the reference's 1 nH and 2.6 nH
-       (benches/ft.sp, ``make size``, schematic)
+     - Ls 0.28 nH and Lg 2.9 nH against the reference's 1 nH and 2.6 nH
+       (benches/ft.sp, ``make size``, schematic; the match tuned on the
+       extracted leaves with the pad)
    * - Gate resistance and instance count
      - the kit's rfmode=1 card gives every instance about 63 ohm of gate
        resistance whatever its finger count, so M1 and M2 are 20 repeated
@@ -814,35 +936,36 @@ of the port with the figure that shows it.
      - the inductors carry Q = 10, which the reference's simulation did not,
        so Ls is sized for omega_T Ls = 50 ohm less the losses of Lg, Ls and
        the gate
-     - S11 -10.64 dB and NF 1.76 dB at tt (extracted), against the
+     - S11 -14.952 dB and NF 1.914 dB at tt (extracted), against the
        reference's 1.85 dB with lossless inductors
    * - Bias and enable
      - the ideal gate bias became a beta multiplier with start-up and enable,
-       fed through 31 kohm of rhigh, with a gate clamp while disabled; its
-       resistor is rppd in series with rsil, whose +3100 ppm/K holds the
-       current at -40 C
-     - EN to settled current 413 ns at tt and 688 ns at ss_cold (extracted);
-       core current 4.87 to 8.79 mA over the corners (wake bench)
-   * - Stability repairs
-     - the VSS return is common to the input and output loops; a supply
-       snubber, an output shunt and C2's return resistor damp them
-     - K at least 1.159 from 0.1 to 20 GHz at every corner with a 0.1 nH
-       return (extracted)
-   * - Tank against overstress
+       fed through 31 kohm of rhigh, with a gate clamp and a switched replica
+       divider while disabled
+     - EN to settled current 408.35 ns at tt and 682.46 ns at
+       ss_cold, 0.018 uA with EN low at tt (extracted)
+   * - Two grounds
+     - the common return coupled the output into the input loop, so the
+       decoupling, the snubber, CG2 and the output's returns moved to VSSO
+     - K at least 1.538 from 0.1 to 20 GHz with 0.1 nH on each return and
+       1.108 with 0.3 nH on both (extracted)
+   * - Tank against overstress and for linearity
      - a pMOS clamp from D to VDD holds M2 within its 1.6 V ratings up to
-       0 dBm at the input
-     - every pair at most 1.576 V at 0 dBm (stress bench, extracted), for
-       0.11 dB of S21 at ss_hot and about 4 dB of IIP3 (note on overstress of
-       the core)
+       0 dBm at the input, and the tap loads D below the load of the largest
+       S21, which lowers the swing at D
+     - every pair at most 1.545 V at 0 dBm (stress bench,
+       extracted), IIP3 -3.428 dBm at tt (note "IIP3 and P1dB set at the
+       drain")
    * - Power
      - the reference's Table 2 asks for under 4 mW while its Table 4 reports
        19.31 mW; the port is held to the specification's 14 mW
-     - 8.95 mW at tt and 10.91 mW at ff, 1.2 V, 27 C (wake bench, extracted)
+     - 9.158 mW at tt and 11.15 mW at ff, 1.2 V, 27 C (wake bench,
+       extracted)
 
 12. Verification
 ================
 
-CI runs ``make test``, which builds both layouts and the netlists from
+CI runs ``make test``, which builds every layout and the netlists from
 source, runs the Tcl test suites, the sizing script and the project's own
 layout-rule measurement, and then ``signoff run`` on each configuration in
 signoff/. The next table says what each configuration checks.
@@ -852,6 +975,9 @@ signoff/. The next table says what each configuration checks.
 
    * - Configuration
      - Checks
+   * - signoff/lna_cin.toml
+     - DRC, LVS and extraction of lna_cin, and its series reactance at
+       5.825 GHz (cin bench, -12.6 to -9.3 ohm) at the four corners
    * - signoff/lna_cascode.toml
      - DRC, LVS and extraction of lna_cascode, and the replica ratio error
        (cascode bench, at most 10 %) at the four corners on the merged
@@ -859,11 +985,16 @@ signoff/. The next table says what each configuration checks.
    * - signoff/lna_bias.toml
      - DRC, LVS and extraction of lna_bias, and the start-up of the block alone
        (bias bench, at most 1000 ns) at the four corners
+   * - signoff/lna_output.toml
+     - DRC, LVS and extraction of lna_output, and the real part of the
+       impedance at D at 5.825 GHz (output bench, 105 to 292 ohm) at the four
+       corners
    * - signoff/lna.toml
      - every binding row of the specification, the main function at tt and
-       at every corner, start-up, the two stress rows, the 30-sample
-       mismatch run, and the model's agreement with the transistors, its own
-       S21 and its testbench (model bench), on the extracted core
+       at every corner, start-up, the stress rows, K with widened returns,
+       the idle current, the 30-sample mismatch run, and the model's
+       agreement with the transistors, its own S21 and its testbench (model
+       bench), on the extracted leaves
 
 The planted faults and what catches each are listed below, from the same
 runs.
@@ -876,51 +1007,55 @@ runs.
      - Caught by
    * - lg_ls_swapped
      - the values of Lg and Ls exchanged in lna_match
-     - row s11: -2.64 dB at ff_cold
+     - row s11: -2.078 dB at ff_cold
    * - lg_ls_swapped_model
      - the same slip, aimed at the model
-     - row model_s21: the model's S21 at 5.9 GHz falls to -1.34 dB at
-       ss_hot, because the input stage's block response moves with the match
+     - row model_s21: -3.636 dB at ss_hot, because the input stage's block
+       response moves with the match
    * - startup_wrong_node
      - MN3's drain on VN instead of VP, in the schematic and the layout
      - row startup of lna_bias (2100 ns, the run length), row startup
-       (2000 ns) and row function (-12.85 dB) of the LNA
+       (2000 ns at tt) and row function (-20.748 dB at ss_cold) of the LNA
    * - replica_one_finger_fewer
-     - the replica MB drawn with one finger
-     - LVS of lna_cascode (W = 2 in the layout against 4)
+     - the replica MB drawn with two fingers instead of three
+     - LVS of lna_cascode
 
-In the fixed-seed mismatch run (30 samples at ss_hot, extracted) all 30
-samples met the S21 and NF rows, against 28 required. The crossings (section
-9) were run once outside CI with ``make crossings``, and every row that their
-benches print holds there.
+The crossings (section 9) were run once outside CI with ``make crossings``,
+and every row that their benches print holds there.
 
 The following are not checked, for the reasons given:
 
-- antenna rules and metal density, which signoff runs on neither cell;
-- the wire resistance of the core, because the extraction is capacitance
-  only, so the gate bus's estimated 0.2 to 0.9 ohm is not simulated;
+- antenna rules and metal density, which signoff runs on no cell;
+- the wire resistance of the leaves, because the extraction is capacitance
+  only;
 - the inductors' layout, because the kit has no inductor model;
+- the RFIN pad's own capacitance, which is an estimate, because the kit's
+  bondpad model is an empty placeholder;
 - IIP3 at ss_cold and ff_cold, which the specification does not name (the
-  model bench measures it at every corner for its parameters: -5.01 and
-  -6.16 dBm);
-- the current drawn while EN is low, which no bench measures;
+  model bench measures it at every corner for its parameters: -3.766
+  and -4.117 dBm);
 - the model's S11, S22 and reverse gain, which it does not model, and the
   shape of NF across the band, which the model takes as flat at its value at
   5.825 GHz.
 
-The stretch row s11_stretch misses at ff_cold (-9.95 dB) and gates nothing.
+The stretch row p1db_stretch (input P1dB at least -18 dBm) is met at tt with
+-17.963 dBm, and every other stretch row is met too.
 
 13. Known limits
 ================
 
-- M1 keeps 30.6 mV above VDSAT at the crossing ss_cold_bcs, against a 50 mV
-  target (section 8). It is listed in signoff/pending with the attempts of
-  the note on the replica cascode in triode.
-- The absolute maximum RF input is 0 dBm with 24 mV of margin on M1's gate
-  at ss_cold (section 3).
+signoff/pending lists what is still open, and CI prints it:
+
+- M1 keeps 28.7 mV above VDSAT at the crossing ss_cold_bcs, against a
+  50 mV target (section 8).
+- NF at tt is 1.914 dB with the pad, above the 1.8 dB aimed at. Lg's loss
+  is 44 % of F - 1, and a shorter Lg costs S11 at ss_hot (note "K at 20 GHz
+  and NF at tt with the RFIN pad").
+- The gain step (pin GS) is not built yet, and neither are the model's P1dB
+  parameter, its off-state feedthrough and its wake-up from the gate voltage.
+- The absolute maximum RF input is 0 dBm with 78 mV of margin on
+  M1's gate at ss_cold (section 3).
 - The bias's start-up is armed while EN is low. If the reference were to stop
   while EN stays high, it would start again only at the next rising EN.
-- With EN low the gate divider of MBC still conducts from VDD through the
-  replica, so the disabled amplifier does not draw zero current.
-- The model's wake-up follows the bias's start-up (the sense current of
-  lna_bias alone), not the amplifier's gain envelope (section 5).
+- The model's wake-up follows the start-up of the bias alone (the sense
+  current of lna_bias), not the amplifier's gain envelope (section 6).
