@@ -1,6 +1,6 @@
 * iip3  --  two-tone intercept at 5.775 and 5.875 GHz
 * ------------------------------------------------------------------------------
-* iip3.sp  --  two-tone test at two levels 5 dB apart
+* iip3.sp  --  two-tone test at three levels 5 dB apart
 * ------------------------------------------------------------------------------
 .include ../circuit/lna.spice
 .include ../circuit/lna_match.spice
