@@ -1,16 +1,20 @@
 * ------------------------------------------------------------------------------
-* ind_q10.spice  --  spiral-like inductor, Q = 10 at 5.825 GHz
+* ind_q10.spice  --  spiral-like inductor, Q set at 5.825 GHz
 * ------------------------------------------------------------------------------
 * The kit has no inductor model. The loss follows a spiral's: a DC resistance,
 * a skin-effect rise from a parallel R-L rung, and an oxide C with a substrate
 * R from each end to VSS. Every element scales with l, so the Q curve is one
 * curve for every value. The core L and the DC resistance are solved so that
-* Y11 with minus grounded is exactly that of l with Q = 10 at f0, which keeps
+* Y11 with minus grounded is exactly that of l with Q = q at f0, which keeps
 * the match and the tank where the series-R model had them.
+*
+* q_ind is the Q of every inductor of the IP. The specification's value is
+* 10; benches set 8 and 15, the range of spirals in the kit's top metal.
 
-.subckt ind_q10 plus minus vss l=1n
+.param q_ind = 10
+
+.subckt ind_q10 plus minus vss l=1n q=10
 .param f0    = 5.825e9
-.param q     = 10
 .param w0    = {2*3.14159265*f0}
 .param scale = {l/1n}
 
