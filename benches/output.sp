@@ -12,6 +12,10 @@
 .param lo   = 2.5n
 .param c_m2 = 100f
 
+* MCL's n-well on D, which the extraction does not carry (as in lna_tank)
+.param well_w = 10.1u
+.param well_l = 7.1u
+
 * ------------------------------------------------------------------------------
 * Supply and ground returns
 * ------------------------------------------------------------------------------
@@ -29,6 +33,7 @@ Rvsso   vsso_r  0       0.1
 XLd     vdd_a   d       vss_a   ind_q10 l={ld}
 XLO     osh     vsso_a  vss_a   ind_q10 l={lo}
 Cm2     d       vss_a   {c_m2}
+Xwell   d       vss_a   ddnwpsub w={well_w} l={well_l}
 Rload   rfout   vss_a   50 noisy=0
 Itest   vss_a   d       dc 0 ac 1
 Xdut    d  rfout  osh  vdd_a  vss_a  vsso_a  lna_output

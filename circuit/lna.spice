@@ -17,7 +17,7 @@ Xtank     D     RFOUT  VDD  VSS  VSSO       lna_tank
 Cw_rfin   RFIN   VSS  60f
 Cw_g      G      VSS  20f
 Cw_s      S      VSS  20f
-Cw_d      D      VSS  25f
+Cw_d      D      VSSO 38f
 Cw_rfout  RFOUT  VSS  60f
 
 .ends lna

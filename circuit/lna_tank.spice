@@ -13,7 +13,7 @@ Xout   D     RFOUT  OSH  VDD  VSS  VSSO  lna_output
 
 * MCL's n-well on D, as drawn in lna_output. Magic extracts no junction from
 * an n-well to the substrate, so it is carried here as the kit's diode.
-Xwell  D     VSS    ddnwpsub  w=22.34u  l=4.1u
+Xwell  D     VSS    ddnwpsub  w=10.1u  l=7.1u
 
 * RFOUT shunt: with RO, damps the return loop below the band
 XLO    OSH   VSSO   VSS  ind_q10  l=2.5n  q={q_ind}

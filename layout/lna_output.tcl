@@ -8,14 +8,14 @@
 # ------------------------------------------------------------------------------
 # Device sizes, as in circuit/lna_output.sch
 # ------------------------------------------------------------------------------
-set c1_side     12.5
-set c2_side     16.0
-set rc2_w       21.0
+set c1_side     10.5
+set c2_side     12.5
+set rc2_w       17.0
 set rc2_l       0.5
 set ro_w        1.0
 set ro_l        2.0
-set mcl_finger  2.0
-set mcl_nf      40
+set mcl_finger  5.0
+set mcl_nf      16
 set l_gate      0.13
 
 set cell        lna_output
@@ -141,10 +141,11 @@ rect m2 [expr {$ro_xc - $pad_half}] [expr {$ro_yc + $head}] [expr {$ro_xc + $pad
 # Drain clamp MCL, D above it and VDD below
 # ------------------------------------------------------------------------------
 # From the placement point (x0, y0), the generator's Metal2 columns sit at
-# x0 + 0.51 + 0.51 k (0.2 um wide, y0 + 0.725 to 2.455), the gate pads between
-# them at y0 + 0.225 to 0.515 and y0 + 2.665 to 2.955, and the n-tap ring's
-# Metal1 runs from x0 - 0.08 to x0 + 21.5, y0 - 0.08 to y0 + 3.26. Gate
-# contacts on one side only leave the gates 0.22 um inside pSD (pSD.i).
+# x0 + 0.51 + 0.51 k (0.2 um wide, y0 + 0.725 to y0 + w + 0.455), the gate
+# pads between them at y0 + 0.225 to 0.515 and y0 + w + 0.665 to w + 0.955,
+# and the n-tap ring's Metal1 runs from x0 - 0.08 to x0 + 0.51 nf + 1.1,
+# y0 - 0.08 to y0 + w + 1.26. Gate contacts on one side only leave the gates
+# 0.22 um inside pSD (pSD.i).
 set mcl_box [place MCL sg13_lv_pmos $mcl_x $mcl_y \
     w $mcl_finger l $l_gate nf $mcl_nf guard 1 topc 1 botc 1]
 set x0 $mcl_x
@@ -152,9 +153,9 @@ set y0 $mcl_y
 set pitch     0.51
 set column_x0 [expr {$x0 + 0.51}]
 set column_y1 [expr {$y0 + 0.725}]
-set column_y2 [expr {$y0 + 2.455}]
-set ring_x2   [expr {$x0 + 21.5}]
-set ring_top  [expr {$y0 + 3.10}]
+set column_y2 [expr {$y0 + $mcl_finger + 0.455}]
+set ring_x2   [expr {$x0 + 0.51 * $mcl_nf + 1.1}]
+set ring_top  [expr {$y0 + $mcl_finger + 1.10}]
 
 set vdd_low   [expr {$y0 - 1.6}]
 set vdd_high  [expr {$y0 - 0.6}]
@@ -164,7 +165,8 @@ set last_x    [expr {$column_x0 + $mcl_nf * $pitch}]
 
 # Gates joined on Metal1 and Metal2 at both ends, and to every source
 # column. The generator's Metal1 gate pads alone stand 0.08 um apart (M1.b).
-foreach {low high} {0.225 0.515 2.665 2.955} {
+set pad_top [expr {$mcl_finger + 0.665}]
+foreach {low high} [list 0.225 0.515 $pad_top [expr {$pad_top + 0.29}]] {
     rect m2 [expr {$column_x0 - 0.1}] [expr {$y0 + $low}] [expr {$last_x + 0.1}] [expr {$y0 + $high}]
     rect m1 [expr {$x0 + 0.55}] [expr {$y0 + $low + 0.04}] \
             [expr {$last_x - 0.04}] [expr {$y0 + $high - 0.04}]
@@ -189,7 +191,7 @@ stack 2 3 [expr {$column_x0 - 0.1}] $vdd_low [expr {$last_x + 0.1}] $vdd_high
 # (M1.e).
 foreach {tab_x1 tab_x2} [list [expr {$x0 - 0.9}] [expr {$x0 + 0.08}] \
                               [expr {$ring_x2 - 0.08}] [expr {$ring_x2 + 0.9}]] {
-    stack 1 3 $tab_x1 [expr {$y0 + 0.6}] $tab_x2 [expr {$y0 + 2.6}]
+    stack 1 3 $tab_x1 [expr {$y0 + 0.6}] $tab_x2 [expr {$y0 + $mcl_finger + 0.6}]
     rect m3 $tab_x1 [expr {$y0 + 0.6}] $tab_x2 $d_high
 }
 rect m3 $d_x1 $d_low [expr {$ring_x2 + 0.9}] $d_high
