@@ -236,30 +236,35 @@ clean:
 # ------------------------------------------------------------------------------
 .PHONY: stability_sweep ind_q10_plot
 
-RETURNS := 0.01n 0.05n 0.1n 0.2n 0.3n 0.4n 0.5n
+RETURNS := 0.01n 0.05n 0.1n 0.2n 0.25n 0.3n 0.4n 0.5n
 BONDS   := 0.5n 2n
+QS      := 8 10 15
 
 # Least K of the rf bench for each ground return swept with the other at
-# 0.1 nH, for both swept together, and for the VDD bond wire, one run at a
-# time. signoff sim exits 1 where a row misses, which the large returns may
-# show, so the table is checked by its row count instead.
+# 0.1 nH, for both swept together, and for the VDD bond wire, at Q 8, 10 and
+# 15, one case at a time. signoff sim exits 1 where a row misses, which the
+# large returns may show, so the table is checked by its row count instead.
+# scripts/stability_limits.tcl then gives the largest return of each ground
+# up to which K stays above 1.
 STABILITY_CASES := $(sort $(foreach r,$(RETURNS),1n:$(r):0.1n 1n:0.1n:$(r) 1n:$(r):$(r))) \
                    $(foreach b,$(BONDS),$(b):0.1n:0.1n)
 
-stability_sweep: netlist
+stability_sweep: netlist layout build/extracted/lna_cascode_merged.spice
 	@mkdir -p build/stability
 	for corner in tt ff_cold; do for case in $(STABILITY_CASES); do \
 	    set -- $$(echo $$case | tr : ' '); \
-	    signoff sim signoff/lna.toml rf --corner $$corner --samples 0 \
-	        --at l_bond=$$1 --at l_return=$$2 --at l_return_o=$$3 | sed -n 1p; \
+	    signoff sim signoff/lna.toml rf --corner $$corner --samples 0 -j 3 \
+	        --at q_ind=$$(echo $(QS) | tr ' ' ,) \
+	        --at l_bond=$$1 --at l_return=$$2 --at l_return_o=$$3 | grep '^rf '; \
 	done; done > build/stability/rf.log
-	@{ printf '%-8s %-8s %-10s %-10s %s\n' corner l_bond l_return l_return_o k_min; \
-	  sed -n 's/^rf \([a-z_]*\) l_bond=\([0-9.]*n\) l_return=\([0-9.]*n\) l_return_o=\([0-9.]*n\):.* k_min=\([-0-9.e]*\),.*/\1 \2 \3 \4 \5/p' \
-	      build/stability/rf.log | awk '{ printf "%-8s %-8s %-10s %-10s %s\n", $$1, $$2, $$3, $$4, $$5 }'; \
+	@{ printf '%-8s %-4s %-8s %-10s %-10s %s\n' corner q l_bond l_return l_return_o k_min; \
+	  sed -n 's/^rf \([a-z_]*\) l_bond=\([0-9.]*n\) l_return=\([0-9.]*n\) l_return_o=\([0-9.]*n\) q_ind=\([0-9]*\)[.0]*:.* k_min=\([-0-9.e]*\),.*/\1 \5 \2 \3 \4 \6/p' \
+	      build/stability/rf.log | awk '{ printf "%-8s %-4s %-8s %-10s %-10s %s\n", $$1, $$2, $$3, $$4, $$5, $$6 }'; \
 	} > build/stability/k_min.txt
-	@test $$(wc -l < build/stability/k_min.txt) -eq $$((2 * $(words $(STABILITY_CASES)) + 1)) || \
-	    { echo "build/stability/k_min.txt: expected $$((2 * $(words $(STABILITY_CASES)))) rows"; exit 1; }
+	@test $$(wc -l < build/stability/k_min.txt) -eq $$((6 * $(words $(STABILITY_CASES)) + 1)) || \
+	    { echo "build/stability/k_min.txt: expected $$((6 * $(words $(STABILITY_CASES)))) rows"; exit 1; }
 	cat build/stability/k_min.txt
+	tclsh scripts/stability_limits.tcl build/stability/k_min.txt | tee build/stability/limits.txt
 
 # Q of ind_q10 from 0.1 to 20 GHz, committed as PNG
 ind_q10_plot:
