@@ -53,7 +53,7 @@ size:
 # ------------------------------------------------------------------------------
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: layout layout_rules layout_plots
+.PHONY: layout layout_rules wells layout_plots
 
 layout: build/layout/lna_bias.gds build/layout/lna_cascode.gds build/layout/lna_output.gds \
         build/layout/lna_cin.gds
@@ -75,6 +75,15 @@ layout_rules: build/layout/lna_bias.gds build/layout/lna_cascode.gds build/layou
         build/layout/lna_cin.gds
 	tclsh scripts/layout_rules.tcl build/layout/lna_bias.gds build/layout/lna_cascode.gds \
 	    build/layout/lna_output.gds build/layout/lna_cin.gds
+
+# every n-well on VDD or carried as a ddnwpsub in the level above
+LEVELS := circuit/lna_tank.spice circuit/lna_match.spice circuit/lna.spice
+
+wells: build/layout/lna_bias.gds build/layout/lna_cascode.gds build/layout/lna_output.gds \
+        build/layout/lna_cin.gds $(NETLISTS) $(LEVELS)
+	tclsh scripts/wells.tcl -netlists build/netlist $(LEVELS:%=-above %) \
+	    build/layout/lna_bias.gds build/layout/lna_cascode.gds build/layout/lna_output.gds \
+	    build/layout/lna_cin.gds
 
 layout_plots: doc/plots/layout_lna_bias.png doc/plots/layout_lna_cascode.png \
         doc/plots/layout_lna_output.png doc/plots/layout_lna_cin.png
@@ -213,7 +222,7 @@ wake_plot: $(EXTRACTED)
 # ------------------------------------------------------------------------------
 # tests and sign-off
 # ------------------------------------------------------------------------------
-test: tcltest size layout_rules signoff
+test: tcltest size layout_rules wells signoff
 
 tcltest:
 	tclsh tests/all.tcl
