@@ -135,9 +135,10 @@ S-parameter and noise table. `make test` is the project's test command and what 
 |------------------------|-------------------------------------------------------------------------------|
 | `make`                 | netlists in build/netlist, then the rf bench at tt                            |
 | `make layout`          | the four layouts from their Magic scripts into build/layout                   |
-| `make test`            | Tcl test suites, `make size`, `make layout_rules`, then `signoff run` on each configuration in signoff/ |
+| `make test`            | Tcl test suites, `make size`, `make layout_rules`, `make wells`, then `signoff run` on each configuration in signoff/ |
 | `make size`            | fT of one M1 instance (benches/ft.sp) and the sizes from scripts/size_lna.tcl |
 | `make layout_rules`    | the project's own measurement of LU.b and the wide-line spacing rules         |
+| `make wells`           | every drawn n-well on VDD, or carried as a ddnwpsub to VSS in the level above |
 | `make headroom`        | VDS above VDSAT of M1, M2, MB, MBC and MP3 at every corner and crossing       |
 | `make crossings`       | the rf, cascode, bias, output and cin benches at the four crossings           |
 | `make stability_sweep` | least K against the VSS and VSSO returns and the VDD bond wire, tt and ff_cold |
