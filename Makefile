@@ -196,12 +196,22 @@ plots_corners: $(EXTRACTED)
 	signoff sim signoff/lna.toml rf --corner ss_hot --samples 0
 	gnuplot -e "run='$(RF_RUN)/ss_hot'; corner='ss_hot'" doc/plots/rf.gp
 
-# K and |delta| at tt and at ff_cold, the corner of least K
+# K, mu and |delta| to 60 GHz at tt and at ff_cold, the corner of least K,
+# on the rf bench's 25 MHz grid. Each corner's table is taken before the next
+# run empties the rf folder. signoff sim exits 1 when k_wide misses above
+# 20 GHz, so a run is judged by its first line and its folder instead.
+STABILITY_SWEEP := --at sp_stop=60e9 --at sp_points=2397
+
 stability_plot: $(EXTRACTED)
 	@mkdir -p build/plots
 	for corner in tt ff_cold; do \
-	    signoff sim signoff/lna.toml rf --corner $$corner --samples 0 || exit 1; \
-	    tclsh scripts/stability_curve.tcl $(RF_RUN)/$$corner build/plots/stability_$$corner.dat || exit 1; \
+	    signoff sim signoff/lna.toml rf --corner $$corner --samples 0 $(STABILITY_SWEEP) \
+	        > build/plots/rf_$$corner.log; \
+	    sed -n 1p build/plots/rf_$$corner.log | grep "^rf $$corner sp_points=.* k_min=" || \
+	        { echo "rf at $$corner printed no figures, see build/plots/rf_$$corner.log"; exit 1; }; \
+	    run=$$(ls -d $(RF_RUN)/$${corner}_sp_points_*); \
+	    test -d "$$run" || { echo "no 60 GHz run of rf at $$corner"; exit 1; }; \
+	    tclsh scripts/stability_curve.tcl $$run build/plots/stability_$$corner.dat || exit 1; \
 	done
 	gnuplot -e "tt='build/plots/stability_tt.dat'; ff_cold='build/plots/stability_ff_cold.dat'" doc/plots/stability.gp
 

@@ -12,6 +12,12 @@
 .param l_return   = 0.1n
 .param l_return_o = 0.1n
 
+* S-parameter sweep, 25 MHz steps from 0.1 GHz (60e9 and 2397 reach 60 GHz)
+.param sp_stop    = 20e9
+.param sp_points  = 797
+.csparam sp_stop   = {sp_stop}
+.csparam sp_points = {sp_points}
+
 * supply, bond wire and ground returns
 Vsup   vsup   0      {vdd}
 Lbw    vsup   vbw    {l_bond}
@@ -51,7 +57,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-sp lin 797 0.1e9 20e9
+sp lin $&sp_points 0.1e9 $&sp_stop
 wrdata rf_sp.dat S_1_1 S_2_1 S_1_2 S_2_2
 let Rbase = 50
 wrs2p rf.s2p

@@ -270,6 +270,11 @@ proc measure::cabs {z} {
     expr {hypot($re, $im)}
 }
 
+proc measure::conj {z} {
+    lassign $z re im
+    list $re [expr {-$im}]
+}
+
 # ------------------------------------------------------------------------------
 # Decibels and power
 # ------------------------------------------------------------------------------
@@ -307,16 +312,20 @@ proc measure::sparameters {path} {
     }
 }
 
-# Rollett K and |delta| at every point of such a table
+# Rollett K, |delta| and both mu factors at every point of such a table
 proc measure::stability {sp} {
     set k {}
     set delta {}
+    set mu {}
+    set mu_source {}
     foreach s11 [dict get $sp S_1_1] s21 [dict get $sp S_2_1] \
             s12 [dict get $sp S_1_2] s22 [dict get $sp S_2_2] {
         lappend k [measure::rollett_k $s11 $s21 $s12 $s22]
         lappend delta [measure::cabs [measure::delta $s11 $s21 $s12 $s22]]
+        lappend mu [measure::mu_load $s11 $s21 $s12 $s22]
+        lappend mu_source [measure::mu_source $s11 $s21 $s12 $s22]
     }
-    dict create k $k delta $delta
+    dict create k $k delta $delta mu $mu mu_source $mu_source
 }
 
 proc measure::rollett_k {s11 s21 s12 s22} {
@@ -328,6 +337,35 @@ proc measure::rollett_k {s11 s21 s12 s22} {
     set m11 [measure::cabs $s11]
     set m22 [measure::cabs $s22]
     expr {(1.0 - $m11 ** 2 - $m22 ** 2 + $d ** 2) / (2.0 * $loop)}
+}
+
+# Edwards-Sinsky mu: distance from the centre of the load plane (mu_load) or
+# of the source plane (mu_source, mu') to the nearest unstable termination.
+# Either one above 1 alone means unconditional stability.
+proc measure::mu_load {s11 s21 s12 s22} {
+    measure::mu_factor $s11 $s22 $s21 $s12
+}
+
+proc measure::mu_source {s11 s21 s12 s22} {
+    measure::mu_factor $s22 $s11 $s21 $s12
+}
+
+# (1 - |near|^2) / (|far - delta near*| + |S12 S21|)
+proc measure::mu_factor {near far s21 s12} {
+    foreach z [list $near $far $s21 $s12] {
+        if {[llength $z] != 2 || ![string is double -strict [lindex $z 0]] \
+                || ![string is double -strict [lindex $z 1]]} {
+            error "mu needs each S-parameter as a real and an imaginary part, not '$z'"
+        }
+    }
+    set loop [measure::cmul $s12 $s21]
+    set delta [measure::csub [measure::cmul $near $far] $loop]
+    set distance [measure::cabs [measure::csub $far [measure::cmul $delta [measure::conj $near]]]]
+    set denominator [expr {$distance + [measure::cabs $loop]}]
+    if {$denominator == 0.0} {
+        error "mu is undefined where both terms of its denominator are zero"
+    }
+    expr {(1.0 - [measure::cabs $near] ** 2) / $denominator}
 }
 
 # Input-referred noise density in V/sqrt(Hz) against the source resistor at t0

@@ -40,6 +40,7 @@ measure::main post_rf {
     measure::figure nf_max_db    %.3f $nf_max
     measure::figure nf_min_db    %.3f $nf_min
     measure::figure k_min        %.4g [measure::least $k]
+    measure::figure mu_min       %.4g [measure::least [dict get $stability mu]]
     measure::figure delta_max    %.4g [measure::largest $delta]
     measure::figure s21_5g9_db    %.3f $s21_5g9
     measure::figure gain_nf_pass %d   [measure::gain_nf_pass $s21_min $nf_max]

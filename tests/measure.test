@@ -117,6 +117,30 @@ test k-3 {K is refused where S12 S21 is zero} -body {
     measure::rollett_k {0.5 0} {2 0} {0 0} {0.5 0}
 } -returnCodes error -match glob -result {*undefined*}
 
+test mu-1 {mu and mu' of the soft matrix worked by hand} -body {
+    list [near [measure::mu_load {*}$soft] [expr {0.75 / 0.675}] 1e-12] \
+        [near [measure::mu_source {*}$soft] [expr {0.84 / 0.77}] 1e-12]
+} -result {1 1}
+
+test mu-2 {complex S11 needs its conjugate in mu, real S22 in mu'} -body {
+    set skew {{0 0.5} {2 0} {0.1 0} {0.4 0}}
+    list [near [measure::mu_load {*}$skew] [expr {0.75 / (sqrt(0.1) + 0.2)}] 1e-12] \
+        [near [measure::mu_source {*}$skew] [expr {0.84 / (sqrt(0.1828) + 0.2)}] 1e-12]
+} -result {1 1}
+
+test mu-3 {a two-port with K below 1 has mu below 1} -body {
+    set loose {{0.5 0} {2.5 0} {0 0.4} {0 0.4}}
+    list [near [measure::rollett_k {*}$loose] 0.615 1e-12] \
+        [near [measure::mu_load {*}$loose] [expr {0.75 / 1.8}] 1e-12]
+} -result {1 1}
+
+test mu-4 {garbled S-parameters are refused} -body {
+    list [catch {measure::mu_load {0.5 0} {2.5 x} {0 0.1} {0 0.4}} first] \
+        [catch {measure::mu_source {0.5 0} {2.5 0} {0 0.1 0} {0 0.4}} second] \
+        [string match {*real and an imaginary part*} $first] \
+        [string match {*real and an imaginary part*} $second]
+} -result {1 1 1 1}
+
 test power-1 {tone power into 50 ohm and the available source amplitude} -body {
     list [near [measure::tone_dbm 1.0] 10.0 1e-9] \
         [near [measure::source_amplitude 0.0] [expr {sqrt(0.4)}] 1e-12] \
@@ -222,19 +246,22 @@ test rf-1 {series 50 ohm two-port from ngspice} -body {
         [near [dict get $got nf_max_db] 3.0103 2e-3] \
         [near [dict get $got nf_min_db] 3.0103 2e-3] \
         [near [dict get $got k_min] 1.0 1e-3] \
+        [near [dict get $got mu_min] 1.0 1e-3] \
         [near [dict get $got delta_max] [expr {1.0 / 3.0}] 1e-3] \
         [dict get $got gain_nf_pass]
-} -result {1 1 1 1 1 1 1 0}
+} -result {1 1 1 1 1 1 1 1 0}
 
 test rf-2 {band worst at the lower edge for S21 and S22, upper for S11 and NF} -body {
     figures post_rf.tcl rf_worst_low
 } -result [dict create s21_min_db 11.200 s11_max_db -10.500 s22_max_db -9.500 \
-    nf_max_db 3.010 nf_min_db 1.761 k_min 1.185 delta_max 0.63 s21_5g9_db 12.600 gain_nf_pass 1]
+    nf_max_db 3.010 nf_min_db 1.761 k_min 1.185 mu_min 1.111 delta_max 0.63 s21_5g9_db 12.600 \
+    gain_nf_pass 1]
 
-test rf-3 {band worst at the opposite edges, K and |D| at the other sweep ends} -body {
+test rf-3 {band worst at the opposite edges, K, mu and |D| at the other sweep ends} -body {
     figures post_rf.tcl rf_worst_high
 } -result [dict create s21_min_db 10.800 s11_max_db -10.200 s22_max_db -9.100 \
-    nf_max_db 3.010 nf_min_db 1.761 k_min 1.185 delta_max 0.63 s21_5g9_db 11.900 gain_nf_pass 0]
+    nf_max_db 3.010 nf_min_db 1.761 k_min 1.185 mu_min 1.111 delta_max 0.63 s21_5g9_db 11.900 \
+    gain_nf_pass 0]
 
 test rf-4 {run folder from SIGNOFF_DIR} -body {
     set env(SIGNOFF_DIR) [folder rf_worst_low]

@@ -85,26 +85,39 @@ proc envelope_figures {dir} {
 
 set soft {{0.5 0} {2.5 0} {0 0.1} {0 0.4}}
 set wide {{0.8 0} {1 0} {0.01 0} {0.8 0}}
+set loose {{0.5 0} {2.5 0} {0 0.4} {0 0.4}}
 
 # ------------------------------------------------------------------------------
 # Stability curve
 # ------------------------------------------------------------------------------
-test curve-known {K and |delta| of two matrices worked by hand, least K found} -body {
+test curve-known {K, |delta|, mu and mu' of two matrices worked by hand, least K found} -body {
     set path [sp_file sp_known.dat [list [list 1e9 {*}$wide] [list 5e9 {*}$soft]]]
     set rows [stability::curve $path]
-    lassign [lindex $rows 0] f1 k1 d1
-    lassign [lindex $rows 1] f2 k2 d2
+    lassign [lindex $rows 0] f1 k1 d1 mu1 mus1
+    lassign [lindex $rows 1] f2 k2 d2 mu2 mus2
     list [near $k1 5.845 1e-9] [near $d1 0.63 1e-9] [near $k2 1.185 1e-9] [near $d2 0.05 1e-9] \
+        [near $mu1 [expr {0.36 / 0.306}] 1e-9] [near $mus1 [expr {0.36 / 0.306}] 1e-9] \
+        [near $mu2 [expr {0.75 / 0.675}] 1e-9] [near $mus2 [expr {0.84 / 0.77}] 1e-9] \
         [lindex [stability::least $rows] 0]
-} -result {1 1 1 1 5e9}
+} -result {1 1 1 1 1 1 1 1 5e9}
 
-test curve-table {the table holds the least K and one row per frequency} -body {
-    set path [sp_file sp_table.dat [list [list 1e9 {*}$wide] [list 5e9 {*}$soft]]]
+test curve-least {least of each column in either order} -body {
+    set rows {{1e9 2.0 0.1 1.5 1.2} {2e9 1.5 0.2 1.8 1.1} {3e9 1.8 0.3 1.2 1.3}}
+    list [lindex [stability::least $rows 1] 0] [lindex [stability::least $rows 3] 0] \
+        [lindex [stability::least $rows 4] 0] [lindex [stability::least [lreverse $rows] 3] 0]
+} -result {2e9 3e9 2e9 3e9}
+
+test curve-table {the table holds the least K and mu, overall and up to 20 GHz} -body {
+    set path [sp_file sp_table.dat [list [list 1e9 {*}$wide] [list 5e9 {*}$soft] \
+        [list 40e9 {*}$loose]]]
     set target [makeFile {} stability_table.dat]
-    set summary [stability::write [stability::curve $path] $path $target]
+    set summaries [stability::write [stability::curve $path] $path $target]
     set data [measure::lines $target]
-    list $summary [llength $data] [lindex $data 1]
-} -result {{# least K 1.185 at 5 GHz, largest |delta| 0.63} 2 {5              1.185        0.05}}
+    list {*}$summaries [llength $data] [lindex $data 1]
+} -result [list \
+    {# least K 0.615 at 40 GHz, least mu 0.4167 at 40 GHz, least mu' 0.4615 at 40 GHz, largest |delta| 0.8} \
+    {# up to 20 GHz: least K 1.185 at 5 GHz, least mu 1.111 at 5 GHz, least mu' 1.091 at 5 GHz} \
+    3 {5              1.185        0.05         1.11111      1.09091}]
 
 test curve-missing {a missing S-parameter table fails} -body {
     stability::curve [file join [temporaryDirectory] no_such_sp.dat]
