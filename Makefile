@@ -244,7 +244,7 @@ clean:
 # ------------------------------------------------------------------------------
 # stability sweep and inductor Q plot (not run in CI)
 # ------------------------------------------------------------------------------
-.PHONY: stability_sweep ind_q10_plot
+.PHONY: stability_sweep pad_table ind_q10_plot
 
 RETURNS := 0.01n 0.05n 0.1n 0.2n 0.3n 0.4n 0.5n
 BONDS   := 0.5n 2n
@@ -270,6 +270,35 @@ stability_sweep: netlist
 	@test $$(wc -l < build/stability/k_min.txt) -eq $$((2 * $(words $(STABILITY_CASES)) + 1)) || \
 	    { echo "build/stability/k_min.txt: expected $$((2 * $(words $(STABILITY_CASES)))) rows"; exit 1; }
 	cat build/stability/k_min.txt
+
+# S11, S21 and K of the rf bench against the RFIN pad: none, 30, 60 and
+# 120 fF on the chip's VSS, and 60 fF returned to the board's ground. A case
+# is name:pad_fitted:c_pad:pad_to_board. As in stability_sweep, rows that miss
+# make signoff sim exit 1, so the table is checked by its row count.
+PAD_CORNERS := tt ss_hot ff_cold
+PAD_CASES   := none:0:60f:0 30f:1:30f:0 60f:1:60f:0 120f:1:120f:0 60f:1:60f:1
+
+pad_table: $(EXTRACTED)
+	@mkdir -p build/pad
+	for corner in $(PAD_CORNERS); do for case in $(PAD_CASES); do \
+	    set -- $$(echo $$case | tr : ' '); \
+	    signoff sim signoff/lna.toml rf --corner $$corner --samples 0 \
+	        --at pad_fitted=$$2 --at c_pad=$$3 --at pad_to_board=$$4 | sed -n 1p | sed "s/^/$$1 $$2 $$4 /"; \
+	done; done > build/pad/rf.log
+	@{ printf '%-8s %-6s %-7s %-12s %-12s %s\n' corner pad return s11_max_db s21_min_db k_min; \
+	  awk '$$4 ~ /^rf$$/ { \
+	      line = $$0; s11 = s21 = k = ""; \
+	      if (match(line, /s11_max_db=[-0-9.e]+/)) s11 = substr(line, RSTART + 11, RLENGTH - 11); \
+	      if (match(line, /s21_min_db=[-0-9.e]+/)) s21 = substr(line, RSTART + 11, RLENGTH - 11); \
+	      if (match(line, / k_min=[-0-9.e]+/)) k = substr(line, RSTART + 7, RLENGTH - 7); \
+	      if (s11 == "" || s21 == "" || k == "") next; \
+	      pad = $$2 == 0 ? "none" : $$1; \
+	      where = $$2 == 0 ? "-" : ($$3 == 1 ? "board" : "chip"); \
+	      printf "%-8s %-6s %-7s %-12s %-12s %s\n", $$5, pad, where, s11, s21, k }' build/pad/rf.log; \
+	} > build/pad/table.txt
+	@test $$(wc -l < build/pad/table.txt) -eq $$(($(words $(PAD_CORNERS)) * $(words $(PAD_CASES)) + 1)) || \
+	    { echo "build/pad/table.txt: expected $$(($(words $(PAD_CORNERS)) * $(words $(PAD_CASES)))) rows"; exit 1; }
+	cat build/pad/table.txt
 
 # Q of ind_q10 from 0.1 to 20 GHz, committed as PNG
 ind_q10_plot:
