@@ -13,8 +13,8 @@
 .param c_pad        = 60f
 .param pad_to_board = 0
 
-* ngspice's .if takes no braces, and signoff sets a parameter only where the
-* deck reads it in braces, so the conditions read these copies.
+* ngspice's .if takes no braces, while signoff accepts a parameter only where
+* the deck reads it in braces, so the conditions test these copies.
 .param pad_fitted_if   = {pad_fitted}
 .param pad_to_board_if = {pad_to_board}
 
