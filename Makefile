@@ -149,7 +149,7 @@ crossings: netlist layout build/extracted/lna_cascode_merged.spice
 # ------------------------------------------------------------------------------
 # Touchstone files and corner plots (not run in CI)
 # ------------------------------------------------------------------------------
-.PHONY: touchstone plots_corners stability_plot wake_plot
+.PHONY: touchstone noise_params plots_corners stability_plot wake_plot
 
 EXTRACTED := netlist layout build/extracted/lna_cascode_merged.spice
 RF_RUN    := build/signoff/lna.sim.rf/spec/rf
@@ -158,37 +158,68 @@ WAKE_RUN  := build/signoff/crossings.sim.wake_plot/spec/wake_plot/tt
 # signoff sim empties the rf folder of every corner on each run, so every
 # file is taken from its run before the next corner starts. The check wants
 # the option line, nine numbers a line at rising frequency, as many points as
-# rf_sp.dat and S21 at 5.9 GHz within 2 mdB of the figure the bench prints.
-# A row that fails at a corner does not stop the files, but a run that
-# printed no s21_5g9_db does.
-touchstone: $(EXTRACTED)
+# rf_sp.dat and S21 at 5.9 GHz within 2 mdB of the figure the bench prints,
+# then the noise block of build/noise_params/CORNER.txt: five numbers a line,
+# starting below the last S-parameter frequency and rising, one line for each
+# row of the table. A row that fails at a corner does not stop the files, but
+# a run that printed no s21_5g9_db does.
+touchstone: $(EXTRACTED) noise_params
 	@mkdir -p build/touchstone
 	@for corner in $(CORNERS); do \
 	    rm -f build/touchstone/lna_$$corner.s2p; \
 	    signoff sim signoff/lna.toml rf --corner $$corner --samples 0 > build/touchstone/rf_$$corner.log; \
 	    sed -n 1p build/touchstone/rf_$$corner.log; \
 	    cp $(RF_RUN)/$$corner/rf.s2p build/touchstone/lna_$$corner.s2p || exit 1; \
+	    tclsh scripts/noise_params.tcl -touchstone build/noise_params/$$corner.txt \
+	        >> build/touchstone/lna_$$corner.s2p || exit 1; \
 	    points=$$(($$(wc -l < $(RF_RUN)/$$corner/rf_sp.dat) - 1)); \
+	    noise_points=$$(($$(grep -vc '^#' build/noise_params/$$corner.txt) - 1)); \
 	    figure=$$(sed -n "s/^rf $$corner: .*s21_5g9_db=\([-0-9.]*\).*/\1/p" build/touchstone/rf_$$corner.log); \
-	    awk -v points=$$points -v figure="$$figure" ' \
+	    awk -v points=$$points -v noise_points=$$noise_points -v figure="$$figure" ' \
 	        /^!/ { next } \
 	        /^#/ { if (options++ || $$0 != "# Hz S RI R 50") bad = "option line " $$0; next } \
 	        { \
 	            if (!options) bad = "data before the option line"; \
-	            if (NF != 9) bad = "line " FNR " has " NF " fields"; \
 	            for (i = 1; i <= NF; i++) if ($$i !~ /^[-+]?[0-9]+\.[0-9]+e[-+][0-9]+$$/) bad = "line " FNR ": " $$i; \
-	            if (rows && $$1 <= last) bad = "frequency falls at line " FNR; \
+	            if (rows && !noise && $$1 <= last) { noise = 1; last = 0 } \
+	            if (noise) { \
+	                if (NF != 5) bad = "noise line " FNR " has " NF " fields"; \
+	                if ($$1 <= last) bad = "noise frequency falls at line " FNR; \
+	                last = $$1; noise_rows++; next; \
+	            } \
+	            if (NF != 9) bad = "line " FNR " has " NF " fields"; \
 	            last = $$1; rows++; \
 	            if ($$1 == 5.9e9) s21 = 10 * log(($$4)^2 + ($$5)^2) / log(10); \
 	        } \
 	        END { \
 	            if (bad == "" && rows != points) bad = rows + 0 " points, rf_sp.dat has " points; \
+	            if (bad == "" && noise_rows != noise_points) bad = noise_rows + 0 " noise points, the table has " noise_points; \
 	            if (bad == "" && s21 == "") bad = "no point at 5.9 GHz"; \
 	            if (bad == "" && (figure == "" || (s21 - figure)^2 > 4e-6)) \
 	                bad = sprintf("S21 %.4f dB at 5.9 GHz, the bench prints s21_5g9_db = %s", s21, figure); \
 	            if (bad != "") { print FILENAME ": " bad; exit 1 } \
-	            printf "%s: %d points, S21 %.3f dB at 5.9 GHz\n", FILENAME, rows, s21; \
+	            printf "%s: %d points, S21 %.3f dB at 5.9 GHz, %d noise points\n", FILENAME, rows, s21, noise_rows; \
 	        }' build/touchstone/lna_$$corner.s2p || exit 1; \
+	done
+
+# Noise parameters at every corner from the noise_params bench, each checked
+# against the noise figure of the rf bench at the same corner. signoff sim
+# exits 1 when a row of rf misses, so that run is judged by its first line.
+NOISE_RUN := build/signoff/crossings.sim.noise_params/spec/noise_params
+
+noise_params: $(EXTRACTED)
+	@mkdir -p build/noise_params
+	@for corner in $(CORNERS); do \
+	    rm -f build/noise_params/$$corner.txt; \
+	    signoff sim $(CROSSINGS) noise_params --corner $$corner --samples 0 \
+	        > build/noise_params/bench_$$corner.log || { cat build/noise_params/bench_$$corner.log; exit 1; }; \
+	    signoff sim signoff/lna.toml rf --corner $$corner --samples 0 > build/noise_params/rf_$$corner.log; \
+	    grep -q "^rf $$corner: .*nf_max_db=" build/noise_params/rf_$$corner.log || \
+	        { echo "rf at $$corner printed no figures, see build/noise_params/rf_$$corner.log"; exit 1; }; \
+	    tclsh scripts/noise_params.tcl -table $(NOISE_RUN)/$$corner $(RF_RUN)/$$corner $$corner \
+	        > build/noise_params/$$corner.txt.part || exit 1; \
+	    mv build/noise_params/$$corner.txt.part build/noise_params/$$corner.txt; \
+	    cat build/noise_params/$$corner.txt; echo; \
 	done
 
 # S-parameters and noise figure at the corner of least S21 and largest NF
