@@ -158,7 +158,7 @@ crossings: netlist layout build/extracted/lna_cascode_merged.spice
 # ------------------------------------------------------------------------------
 # Touchstone files and corner plots (not run in CI)
 # ------------------------------------------------------------------------------
-.PHONY: touchstone plots_corners stability_plot wake_plot
+.PHONY: touchstone noise_params plots_corners stability_plot wake_plot
 
 EXTRACTED := netlist layout build/extracted/lna_cascode_merged.spice
 RF_RUN    := build/signoff/lna.sim.rf/spec/rf
@@ -167,37 +167,68 @@ WAKE_RUN  := build/signoff/crossings.sim.wake_plot/spec/wake_plot/tt
 # signoff sim empties the rf folder of every corner on each run, so every
 # file is taken from its run before the next corner starts. The check wants
 # the option line, nine numbers a line at rising frequency, as many points as
-# rf_sp.dat and S21 at 5.9 GHz within 2 mdB of the figure the bench prints.
-# A row that fails at a corner does not stop the files, but a run that
-# printed no s21_5g9_db does.
-touchstone: $(EXTRACTED)
+# rf_sp.dat and S21 at 5.9 GHz within 2 mdB of the figure the bench prints,
+# then the noise block of build/noise_params/CORNER.txt: five numbers a line,
+# starting below the last S-parameter frequency and rising, one line for each
+# row of the table. A row that fails at a corner does not stop the files, but
+# a run that printed no s21_5g9_db does.
+touchstone: $(EXTRACTED) noise_params
 	@mkdir -p build/touchstone
 	@for corner in $(CORNERS); do \
 	    rm -f build/touchstone/lna_$$corner.s2p; \
 	    signoff sim signoff/lna.toml rf --corner $$corner --samples 0 > build/touchstone/rf_$$corner.log; \
 	    sed -n 1p build/touchstone/rf_$$corner.log; \
 	    cp $(RF_RUN)/$$corner/rf.s2p build/touchstone/lna_$$corner.s2p || exit 1; \
+	    tclsh scripts/noise_params.tcl -touchstone build/noise_params/$$corner.txt \
+	        >> build/touchstone/lna_$$corner.s2p || exit 1; \
 	    points=$$(($$(wc -l < $(RF_RUN)/$$corner/rf_sp.dat) - 1)); \
+	    noise_points=$$(($$(grep -vc '^#' build/noise_params/$$corner.txt) - 1)); \
 	    figure=$$(sed -n "s/^rf $$corner: .*s21_5g9_db=\([-0-9.]*\).*/\1/p" build/touchstone/rf_$$corner.log); \
-	    awk -v points=$$points -v figure="$$figure" ' \
+	    awk -v points=$$points -v noise_points=$$noise_points -v figure="$$figure" ' \
 	        /^!/ { next } \
 	        /^#/ { if (options++ || $$0 != "# Hz S RI R 50") bad = "option line " $$0; next } \
 	        { \
 	            if (!options) bad = "data before the option line"; \
-	            if (NF != 9) bad = "line " FNR " has " NF " fields"; \
 	            for (i = 1; i <= NF; i++) if ($$i !~ /^[-+]?[0-9]+\.[0-9]+e[-+][0-9]+$$/) bad = "line " FNR ": " $$i; \
-	            if (rows && $$1 <= last) bad = "frequency falls at line " FNR; \
+	            if (rows && !noise && $$1 <= last) { noise = 1; last = 0 } \
+	            if (noise) { \
+	                if (NF != 5) bad = "noise line " FNR " has " NF " fields"; \
+	                if ($$1 <= last) bad = "noise frequency falls at line " FNR; \
+	                last = $$1; noise_rows++; next; \
+	            } \
+	            if (NF != 9) bad = "line " FNR " has " NF " fields"; \
 	            last = $$1; rows++; \
 	            if ($$1 == 5.9e9) s21 = 10 * log(($$4)^2 + ($$5)^2) / log(10); \
 	        } \
 	        END { \
 	            if (bad == "" && rows != points) bad = rows + 0 " points, rf_sp.dat has " points; \
+	            if (bad == "" && noise_rows != noise_points) bad = noise_rows + 0 " noise points, the table has " noise_points; \
 	            if (bad == "" && s21 == "") bad = "no point at 5.9 GHz"; \
 	            if (bad == "" && (figure == "" || (s21 - figure)^2 > 4e-6)) \
 	                bad = sprintf("S21 %.4f dB at 5.9 GHz, the bench prints s21_5g9_db = %s", s21, figure); \
 	            if (bad != "") { print FILENAME ": " bad; exit 1 } \
-	            printf "%s: %d points, S21 %.3f dB at 5.9 GHz\n", FILENAME, rows, s21; \
+	            printf "%s: %d points, S21 %.3f dB at 5.9 GHz, %d noise points\n", FILENAME, rows, s21, noise_rows; \
 	        }' build/touchstone/lna_$$corner.s2p || exit 1; \
+	done
+
+# Noise parameters at every corner from the noise_params bench, each checked
+# against the noise figure of the rf bench at the same corner. signoff sim
+# exits 1 when a row of rf misses, so that run is judged by its first line.
+NOISE_RUN := build/signoff/crossings.sim.noise_params/spec/noise_params
+
+noise_params: $(EXTRACTED)
+	@mkdir -p build/noise_params
+	@for corner in $(CORNERS); do \
+	    rm -f build/noise_params/$$corner.txt; \
+	    signoff sim $(CROSSINGS) noise_params --corner $$corner --samples 0 \
+	        > build/noise_params/bench_$$corner.log || { cat build/noise_params/bench_$$corner.log; exit 1; }; \
+	    signoff sim signoff/lna.toml rf --corner $$corner --samples 0 > build/noise_params/rf_$$corner.log; \
+	    grep -q "^rf $$corner: .*nf_max_db=" build/noise_params/rf_$$corner.log || \
+	        { echo "rf at $$corner printed no figures, see build/noise_params/rf_$$corner.log"; exit 1; }; \
+	    tclsh scripts/noise_params.tcl -table $(NOISE_RUN)/$$corner $(RF_RUN)/$$corner $$corner \
+	        > build/noise_params/$$corner.txt.part || exit 1; \
+	    mv build/noise_params/$$corner.txt.part build/noise_params/$$corner.txt; \
+	    cat build/noise_params/$$corner.txt; echo; \
 	done
 
 # S-parameters and noise figure at the corner of least S21 and largest NF
@@ -205,12 +236,22 @@ plots_corners: $(EXTRACTED)
 	signoff sim signoff/lna.toml rf --corner ss_hot --samples 0
 	gnuplot -e "run='$(RF_RUN)/ss_hot'; corner='ss_hot'" doc/plots/rf.gp
 
-# K and |delta| at tt and at ff_cold, the corner of least K
+# K, mu and |delta| to 60 GHz at tt and at ff_cold, the corner of least K,
+# on the rf bench's 25 MHz grid. Each corner's table is taken before the next
+# run empties the rf folder. signoff sim exits 1 when k_wide misses above
+# 20 GHz, so a run is judged by its first line and its folder instead.
+STABILITY_SWEEP := --at sp_stop=60e9 --at sp_points=2397
+
 stability_plot: $(EXTRACTED)
 	@mkdir -p build/plots
 	for corner in tt ff_cold; do \
-	    signoff sim signoff/lna.toml rf --corner $$corner --samples 0 || exit 1; \
-	    tclsh scripts/stability_curve.tcl $(RF_RUN)/$$corner build/plots/stability_$$corner.dat || exit 1; \
+	    signoff sim signoff/lna.toml rf --corner $$corner --samples 0 $(STABILITY_SWEEP) \
+	        > build/plots/rf_$$corner.log; \
+	    sed -n 1p build/plots/rf_$$corner.log | grep "^rf $$corner sp_points=.* k_min=" || \
+	        { echo "rf at $$corner printed no figures, see build/plots/rf_$$corner.log"; exit 1; }; \
+	    run=$$(ls -d $(RF_RUN)/$${corner}_sp_points_*); \
+	    test -d "$$run" || { echo "no 60 GHz run of rf at $$corner"; exit 1; }; \
+	    tclsh scripts/stability_curve.tcl $$run build/plots/stability_$$corner.dat || exit 1; \
 	done
 	gnuplot -e "tt='build/plots/stability_tt.dat'; ff_cold='build/plots/stability_ff_cold.dat'" doc/plots/stability.gp
 
@@ -243,7 +284,7 @@ clean:
 # ------------------------------------------------------------------------------
 # stability sweep and inductor Q plot (not run in CI)
 # ------------------------------------------------------------------------------
-.PHONY: stability_sweep ind_q10_plot
+.PHONY: stability_sweep pad_table ind_q10_plot
 
 RETURNS := 0.01n 0.05n 0.1n 0.2n 0.25n 0.3n 0.4n 0.5n
 BONDS   := 0.5n 2n
@@ -274,6 +315,35 @@ stability_sweep: netlist layout build/extracted/lna_cascode_merged.spice
 	    { echo "build/stability/k_min.txt: expected $$((6 * $(words $(STABILITY_CASES)))) rows"; exit 1; }
 	cat build/stability/k_min.txt
 	tclsh scripts/stability_limits.tcl build/stability/k_min.txt | tee build/stability/limits.txt
+
+# S11, S21 and K of the rf bench against the RFIN pad: none, 30, 60 and
+# 120 fF on the chip's VSS, and 60 fF returned to the board's ground. A case
+# is name:pad_fitted:c_pad:pad_to_board. As in stability_sweep, rows that miss
+# make signoff sim exit 1, so the table is checked by its row count.
+PAD_CORNERS := tt ss_hot ff_cold
+PAD_CASES   := none:0:60f:0 30f:1:30f:0 60f:1:60f:0 120f:1:120f:0 60f:1:60f:1
+
+pad_table: $(EXTRACTED)
+	@mkdir -p build/pad
+	for corner in $(PAD_CORNERS); do for case in $(PAD_CASES); do \
+	    set -- $$(echo $$case | tr : ' '); \
+	    signoff sim signoff/lna.toml rf --corner $$corner --samples 0 \
+	        --at pad_fitted=$$2 --at c_pad=$$3 --at pad_to_board=$$4 | sed -n 1p | sed "s/^/$$1 $$2 $$4 /"; \
+	done; done > build/pad/rf.log
+	@{ printf '%-8s %-6s %-7s %-12s %-12s %s\n' corner pad return s11_max_db s21_min_db k_min; \
+	  awk '$$4 ~ /^rf$$/ { \
+	      line = $$0; s11 = s21 = k = ""; \
+	      if (match(line, /s11_max_db=[-0-9.e]+/)) s11 = substr(line, RSTART + 11, RLENGTH - 11); \
+	      if (match(line, /s21_min_db=[-0-9.e]+/)) s21 = substr(line, RSTART + 11, RLENGTH - 11); \
+	      if (match(line, / k_min=[-0-9.e]+/)) k = substr(line, RSTART + 7, RLENGTH - 7); \
+	      if (s11 == "" || s21 == "" || k == "") next; \
+	      pad = $$2 == 0 ? "none" : $$1; \
+	      where = $$2 == 0 ? "-" : ($$3 == 1 ? "board" : "chip"); \
+	      printf "%-8s %-6s %-7s %-12s %-12s %s\n", $$5, pad, where, s11, s21, k }' build/pad/rf.log; \
+	} > build/pad/table.txt
+	@test $$(wc -l < build/pad/table.txt) -eq $$(($(words $(PAD_CORNERS)) * $(words $(PAD_CASES)) + 1)) || \
+	    { echo "build/pad/table.txt: expected $$(($(words $(PAD_CORNERS)) * $(words $(PAD_CASES)))) rows"; exit 1; }
+	cat build/pad/table.txt
 
 # Q of ind_q10 from 0.1 to 20 GHz, committed as PNG
 ind_q10_plot:
