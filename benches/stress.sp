@@ -1,13 +1,13 @@
 * stress  --  peak terminal voltages of the core under a strong 5.825 GHz tone
 * ------------------------------------------------------------------------------
-* stress.sp  --  overstress of the core, EN high and low, up to 0 dBm
+* stress.sp  --  overstress of the core, EN high and low, held tone levels
 * ------------------------------------------------------------------------------
 .include ../circuit/lna.spice
 .include ../circuit/lna_match.spice
 .include ../circuit/lna_tank.spice
 .include pad.spice
 
-* input levels, dBm, and the time spent at each
+* input levels, dBm
 .param p1 = -30
 .param p2 = -20
 .param p3 = -15
@@ -15,13 +15,34 @@
 .param p5 = -5
 .param p6 = -3
 .param p7 = 0
+
+* schedule: a quiet start, short low levels, then the top two levels held
+.param t_rest = 2n
 .param t_step = 4n
 .param t_edge = 0.1n
 
-* EN low run: one level, held for t_low
-.param p_low  = 0
-.param t_low  = 8n
-.param en_on  = 1
+* Hold of the top two levels and of the EN low run. The gate feed (RB from VB
+* and the gate's capacitance) settles with about 60 ns, so any bias drift
+* under the tone needs over three time constants to show.
+.param t_hold = 200n
+
+* level starts and the end of the EN high run
+.param t1 = {t_rest}
+.param t2 = {t1 + t_step}
+.param t3 = {t2 + t_step}
+.param t4 = {t3 + t_step}
+.param t5 = {t4 + t_step}
+.param t6 = {t5 + t_step}
+.param t7 = {t6 + t_hold}
+.param t8 = {t7 + t_hold}
+
+* EN low run: one level
+.param p_low = 0
+.param en_on = 1
+
+* runs made, 1 or 0
+.param run_high = 1
+.param run_low  = 1
 
 * bias current that shows the bias is on, mA
 .param design_ma = 7.9
@@ -34,12 +55,20 @@
 .csparam level_5     = {p5}
 .csparam level_6     = {p6}
 .csparam level_7     = {p7}
-.csparam info_t_step = {t_step}
-.csparam info_t_low  = {t_low}
+.csparam start_1     = {t1}
+.csparam start_2     = {t2}
+.csparam start_3     = {t3}
+.csparam start_4     = {t4}
+.csparam start_5     = {t5}
+.csparam start_6     = {t6}
+.csparam start_7     = {t7}
+.csparam stop_high   = {t8}
+.csparam stop_low    = {t_hold}
+.csparam info_t_hold = {t_hold}
 .csparam info_p_low  = {p_low}
 .csparam info_design = {design_ma}
-.csparam stop_high   = {7*t_step}
-.csparam stop_low    = {t_low}
+.csparam make_high   = {run_high}
+.csparam make_low    = {run_low}
 
 * open-circuit amplitude of an available power p from 50 ohm
 .func amp(p) {sqrt(8*50*1e-3*pwr(10, p/10))}
@@ -57,14 +86,14 @@ Rgndo  vgndo  0      0.1
 Ven    ven    0      {en_on*vdd}
 Ren    ven    en     1k
 
-* stepped tone amplitude, 0.1 ns between levels
-Vamp   amp    0      pwl(0 {amp(p1)}
-+                        {1*t_step} {amp(p1)} {1*t_step+t_edge} {amp(p2)}
-+                        {2*t_step} {amp(p2)} {2*t_step+t_edge} {amp(p3)}
-+                        {3*t_step} {amp(p3)} {3*t_step+t_edge} {amp(p4)}
-+                        {4*t_step} {amp(p4)} {4*t_step+t_edge} {amp(p5)}
-+                        {5*t_step} {amp(p5)} {5*t_step+t_edge} {amp(p6)}
-+                        {6*t_step} {amp(p6)} {6*t_step+t_edge} {amp(p7)})
+* stepped tone amplitude, no tone before t1
+Vamp   amp    0      pwl(0 0 {t1} 0 {t1+t_edge} {amp(p1)}
++                        {t2} {amp(p1)} {t2+t_edge} {amp(p2)}
++                        {t3} {amp(p2)} {t3+t_edge} {amp(p3)}
++                        {t4} {amp(p3)} {t4+t_edge} {amp(p4)}
++                        {t5} {amp(p4)} {t5+t_edge} {amp(p5)}
++                        {t6} {amp(p5)} {t6+t_edge} {amp(p6)}
++                        {t7} {amp(p6)} {t7+t_edge} {amp(p7)})
 Ramp   amp    0      1meg
 Btone  vs     0      v = ({en_on} > 0.5 ? v(amp) : {amp(p_low)}) * sin(2*3.14159265*5.825e9*time)
 Rsrc   vs     rfin   50
@@ -72,32 +101,47 @@ Rload  rfout  0      50
 Xdut   rfin  rfout  en  vdd  vss  vsso  lna
 Xpad   rfin  vdd  vss  rfin_pad
 
-* Gear completes the large-signal runs where trapezoidal stops
-.options method=gear
+* Gear completes the large-signal runs where trapezoidal stops. KLU gave the
+* same peaks as the default solver to 1 mV, in three quarters of the time.
+.options method=gear klu
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 echo "$&level_1 $&level_2 $&level_3 $&level_4 $&level_5 $&level_6 $&level_7" > stress_levels.txt
-echo "$&info_t_step $&info_p_low $&info_t_low $&info_design" > stress_info.txt
+echo "$&start_1 $&start_2 $&start_3 $&start_4 $&start_5 $&start_6 $&start_7 $&stop_high" > stress_times.txt
+echo "$&info_t_hold $&info_p_low $&info_design $&make_high $&make_low" > stress_info.txt
 
 * Every net on a MOS terminal of lna_cascode and lna_bias. The post script
-* takes the terminals from the schematic netlists and fails on a net missing here.
-tran 2p $&stop_high 0 2p
-let i_supply = -i(Vsup)
-wrdata stress_high.dat i_supply v(vdd) v(vss) v(en) v(xdut.g) v(xdut.s) v(xdut.d) v(xdut.vb)
+* takes the terminals from the schematic netlists and fails on a net missing
+* here. Only these are kept, because every node over a held run takes
+* gigabytes.
+save i(Vsup) v(vdd) v(vss) v(en) v(xdut.g) v(xdut.s) v(xdut.d) v(xdut.vb)
 + v(xdut.xcascode.x) v(xdut.xcascode.g2) v(xdut.xcascode.g2b) v(xdut.xcascode.xb) v(xdut.xcascode.header)
 + v(xdut.xbias.vn) v(xdut.xbias.vp) v(xdut.xbias.vr) v(xdut.xbias.start)
 + v(xdut.xbias.done) v(xdut.xbias.kick) v(xdut.enb)
 
-alterparam en_on = 0
-reset
-tran 2p $&stop_low 0 2p
-let i_supply = -i(Vsup)
-wrdata stress_low.dat i_supply v(vdd) v(vss) v(en) v(xdut.g) v(xdut.s) v(xdut.d) v(xdut.vb)
+* EN high
+if make_high > 0.5
+  tran 2p $&stop_high 0 2p
+  let i_supply = -i(Vsup)
+  wrdata stress_high.dat i_supply v(vdd) v(vss) v(en) v(xdut.g) v(xdut.s) v(xdut.d) v(xdut.vb)
 + v(xdut.xcascode.x) v(xdut.xcascode.g2) v(xdut.xcascode.g2b) v(xdut.xcascode.xb) v(xdut.xcascode.header)
 + v(xdut.xbias.vn) v(xdut.xbias.vp) v(xdut.xbias.vr) v(xdut.xbias.start)
 + v(xdut.xbias.done) v(xdut.xbias.kick) v(xdut.enb)
+end
+
+* EN low
+if make_low > 0.5
+  alterparam en_on = 0
+  reset
+  tran 2p $&stop_low 0 2p
+  let i_supply = -i(Vsup)
+  wrdata stress_low.dat i_supply v(vdd) v(vss) v(en) v(xdut.g) v(xdut.s) v(xdut.d) v(xdut.vb)
++ v(xdut.xcascode.x) v(xdut.xcascode.g2) v(xdut.xcascode.g2b) v(xdut.xcascode.xb) v(xdut.xcascode.header)
++ v(xdut.xbias.vn) v(xdut.xbias.vp) v(xdut.xbias.vr) v(xdut.xbias.start)
++ v(xdut.xbias.done) v(xdut.xbias.kick) v(xdut.enb)
+end
 .endc
 .end

@@ -196,20 +196,45 @@ proc stress::peak {waves a b from to path} {
     return $peak
 }
 
-# Peaks of every pair of every device: a dict of device to pair to volts
+# First and last index of the samples in [from, to]
+proc stress::span {times from to} {
+    set slack [expr {1e-6 * abs($to)}]
+    set first [lsearch -sorted -bisect -real -increasing $times [expr {$from - $slack}]]
+    if {$first < 0 || [lindex $times $first] < $from - $slack} {
+        incr first
+    }
+    set last [lsearch -sorted -bisect -real -increasing $times [expr {$to + $slack}]]
+    return [list $first $last]
+}
+
+# Peaks of every pair of every device: a dict of device to pair to volts.
+# The window is cut out once, because a held level has many samples.
 proc stress::device_peaks {waves devices from to path} {
     variable pairs
+    set times [stress::column $waves time $path]
+    set slack [expr {1e-6 * abs($to)}]
+    if {$from < [lindex $times 0] - $slack || $to > [lindex $times end] + $slack || $to <= $from} {
+        error "$path: window [format %.4g $from] to [format %.4g $to] s is outside the run"
+    }
+    lassign [stress::span $times $from $to] first last
+    if {$last < $first} {
+        error "$path: no sample from [format %.4g $from] to [format %.4g $to] s"
+    }
+    set window [dict map {name column} $waves { lrange $column $first $last }]
+    set start [lindex $times $first]
+    set end [lindex $times $last]
+
     set result [dict create]
     set cache [dict create]
     dict for {device nodes} $devices {
         lassign $nodes d g s b
         foreach {pair ends} $pairs {
-            lassign $ends first second
-            set a [set $first]
-            set z [set $second]
+            lassign $ends first_end second_end
+            set a [set $first_end]
+            set z [set $second_end]
             set key [lsort [list $a $z]]
             if {![dict exists $cache $key]} {
-                dict set cache $key [expr {$a eq $z ? 0.0 : [stress::peak $waves $a $z $from $to $path]}]
+                dict set cache $key [expr {$a eq $z ? 0.0 : [stress::peak $window $a $z $start $end $path]}]
             }
             dict set result $device $pair [dict get $cache $key]
         }
@@ -250,21 +275,70 @@ proc stress::safe_level {levels worsts} {
 }
 
 # ------------------------------------------------------------------------------
-# Main
+# Schedule
 # ------------------------------------------------------------------------------
-proc stress::main {dir netlists top} {
-    variable blocks
-    variable rating
+
+# Levels, their starts and the end of the EN high run, and the run record:
+# hold, EN low level, design current and the two run flags
+proc stress::schedule {dir} {
     set levels [measure::record [file join $dir stress_levels.txt] 7]
+    set times [measure::record [file join $dir stress_times.txt] 8]
+    lassign [measure::record [file join $dir stress_info.txt] 5] t_hold p_low design_ma run_high run_low
     for {set k 1} {$k < [llength $levels]} {incr k} {
         if {[lindex $levels $k] <= [lindex $levels [expr {$k - 1}]]} {
             error "stress_levels.txt: levels '$levels' do not rise"
         }
     }
-    lassign [measure::record [file join $dir stress_info.txt] 4] t_step p_low t_low design_ma
-    if {$t_step <= 0.0 || $t_low <= 0.0 || $design_ma <= 0.0} {
-        error "stress_info.txt: step $t_step s, run $t_low s and current $design_ma mA must be positive"
+    if {[lindex $times 0] <= 0.0} {
+        error "stress_times.txt: the first level starts at [lindex $times 0] s, leaving no rest"
     }
+    for {set k 1} {$k < [llength $times]} {incr k} {
+        if {[lindex $times $k] <= [lindex $times [expr {$k - 1}]]} {
+            error "stress_times.txt: times '$times' do not rise"
+        }
+    }
+    if {$t_hold <= 0.0 || $design_ma <= 0.0} {
+        error "stress_info.txt: hold $t_hold s and current $design_ma mA must be positive"
+    }
+    set top [expr {[lindex $times end] - [lindex $times end-1]}]
+    if {abs($top - $t_hold) > 1e-6 * $t_hold} {
+        error "stress_times.txt: the top level lasts [format %.4g $top] s, not the hold of $t_hold s"
+    }
+    foreach flag [list $run_high $run_low] {
+        if {$flag != 0 && $flag != 1} {
+            error "stress_info.txt: run flags '$run_high $run_low' must be 0 or 1"
+        }
+    }
+    if {!$run_high && !$run_low} {
+        error "stress_info.txt: neither run was made"
+    }
+    dict create levels $levels times $times t_hold $t_hold p_low $p_low design_ma $design_ma \
+        run_high [expr {int($run_high)}] run_low [expr {int($run_low)}]
+}
+
+# Waveforms of a run that was made. A table left from a run that was not
+# made is refused, because its figures would pass for this run's.
+proc stress::run_waves {dir name made} {
+    set path [file join $dir stress_$name.dat]
+    if {!$made} {
+        if {[file exists $path]} {
+            error "$path exists, but the deck made no EN $name run"
+        }
+        return ""
+    }
+    list $path [stress::waves $path]
+}
+
+# ------------------------------------------------------------------------------
+# Main
+# ------------------------------------------------------------------------------
+proc stress::main {dir netlists top} {
+    variable blocks
+    set plan [stress::schedule $dir]
+    set levels [dict get $plan levels]
+    set times [dict get $plan times]
+    set t_hold [dict get $plan t_hold]
+    set result [dict create plan $plan]
 
     # terminals from the schematic netlists, nets from the levels above
     set devices [dict create]
@@ -277,59 +351,140 @@ proc stress::main {dir netlists top} {
     if {[dict size $devices] == 0} {
         error "$netlists: no MOS device in [join [lmap {name path} $blocks { lindex $path end }] {, }]"
     }
+    if {![dict exists $devices cascode_m1]} {
+        error "$netlists: lna_cascode has no M1"
+    }
+    set gate [lindex [dict get $devices cascode_m1] 1]
 
-    set high_path [file join $dir stress_high.dat]
-    set low_path [file join $dir stress_low.dat]
-    set high [stress::waves $high_path]
-    set low [stress::waves $low_path]
+    set high [stress::run_waves $dir high [dict get $plan run_high]]
+    if {$high ne ""} {
+        lassign $high high_path waves
+        set time [stress::column $waves time $high_path]
+        set current [stress::column $waves i_supply $high_path]
+        set start [lindex $times 0]
+        set end [lindex $times end]
 
-    # the bias must be settled before the first step ends
-    set times [stress::column $high time $high_path]
-    set i_first [measure::mean $times [stress::column $high i_supply $high_path] 0.0 $t_step]
-    if {$i_first <= $design_ma * 1e-3 / 2.0} {
-        error "supply current [format %.3g [expr {$i_first * 1e3}]] mA at the first level: the bias is not on"
+        # the bias must be on before the tone
+        set i_rest [measure::mean $time $current [expr {$start / 2.0}] $start]
+        set design_ma [dict get $plan design_ma]
+        if {$i_rest <= $design_ma * 1e-3 / 2.0} {
+            error "supply current [format %.3g [expr {$i_rest * 1e3}]] mA before the tone: the bias is not on"
+        }
+
+        # last half of every level
+        set peaks {}
+        set worsts {}
+        foreach level $levels from [lrange $times 0 end-1] to [lrange $times 1 end] {
+            set level_peaks [stress::device_peaks $waves $devices [expr {($from + $to) / 2.0}] $to $high_path]
+            lappend peaks $level_peaks
+            lappend worsts [stress::worst $level_peaks]
+        }
+
+        # current and M1's gate over the top level: its last half, and its
+        # second and last tenths for the drift
+        set top_start [lindex $times end-1]
+        set i_top [measure::mean $time $current [expr {$top_start + $t_hold / 2.0}] $end]
+        set gate_wave [stress::column $waves $gate $high_path]
+        set gate_early [measure::mean $time $gate_wave [expr {$top_start + $t_hold / 10.0}] \
+            [expr {$top_start + $t_hold / 5.0}]]
+        set gate_late [measure::mean $time $gate_wave [expr {$end - $t_hold / 10.0}] $end]
+
+        dict set result high [dict create peaks $peaks worsts $worsts \
+            safe [stress::safe_level $levels $worsts] i_rest $i_rest i_top $i_top \
+            gate_drift [expr {$gate_late - $gate_early}]]
     }
 
-    # last half of every level with EN high, last half of the EN low run
-    set worsts {}
-    set step 0
-    foreach level $levels {
-        incr step
-        set peaks($step) [stress::device_peaks $high $devices \
-            [expr {($step - 0.5) * $t_step}] [expr {$step * $t_step}] $high_path]
-        lappend worsts [stress::worst $peaks($step)]
+    set low [stress::run_waves $dir low [dict get $plan run_low]]
+    if {$low ne ""} {
+        lassign $low low_path waves
+        set low_peaks [stress::device_peaks $waves $devices [expr {$t_hold / 2.0}] $t_hold $low_path]
+        dict set result low [dict create peaks $low_peaks worst [stress::worst $low_peaks]]
     }
-    set low_peaks [stress::device_peaks $low $devices [expr {$t_low / 2.0}] $t_low $low_path]
-    set low_worst [stress::worst $low_peaks]
-
-    set safe [stress::safe_level $levels $worsts]
-    return [list $levels $worsts $safe [array get peaks] $low_peaks $low_worst $p_low]
+    return $result
 }
 
 # Table of the peaks, written beside the run's other outputs
-proc stress::report {path levels worsts safe peaks_list low_peaks low_worst p_low} {
+proc stress::report {path result} {
     variable pairs
-    array set peaks $peaks_list
-    set top [llength $levels]
+    set plan [dict get $result plan]
+    set levels [dict get $plan levels]
+    set runs {}
+    if {[dict exists $result high]} {
+        lappend runs [lindex $levels end] [lindex [dict get $result high peaks] end]
+    }
+    if {[dict exists $result low]} {
+        lappend runs low [dict get $result low peaks]
+    }
     set channel [open $path w]
     puts $channel [format "%-16s %-6s %s" device run [join [lmap {pair ends} $pairs { format %6s v$pair }] " "]]
-    dict for {device values} $peaks($top) {
-        puts $channel [format "%-16s %-6s %s" $device [lindex $levels end] \
-            [join [lmap {pair ends} $pairs { format %6.3f [dict get $values $pair] }] " "]]
-        puts $channel [format "%-16s %-6s %s" $device low \
-            [join [lmap {pair ends} $pairs { format %6.3f [dict get $low_peaks $device $pair] }] " "]]
+    foreach device [dict keys [lindex $runs 1]] {
+        foreach {run peaks} $runs {
+            puts $channel [format "%-16s %-6s %s" $device $run \
+                [join [lmap {pair ends} $pairs { format %6.3f [dict get $peaks $device $pair] }] " "]]
+        }
     }
     puts $channel ""
-    foreach level $levels worst $worsts {
-        lassign $worst pair volts junction
-        puts $channel [format "%6s dBm  largest pair %-22s %.3f V  largest junction %.3f V" \
-            $level $pair $volts $junction]
+    puts $channel [format "hold of the top levels and the EN low run %.0f ns" [expr {[dict get $plan t_hold] * 1e9}]]
+    if {[dict exists $result high]} {
+        set high [dict get $result high]
+        foreach level $levels worst [dict get $high worsts] {
+            lassign $worst pair volts junction
+            puts $channel [format "%6s dBm  largest pair %-22s %.3f V  largest junction %.3f V" \
+                $level $pair $volts $junction]
+        }
+        set safe [dict get $high safe]
+        puts $channel "pin_safe_dbm [expr {$safe eq "" ? "none" : $safe}]"
+        puts $channel [format "supply current %.3f mA at rest, %.3f mA at %s dBm" \
+            [expr {[dict get $high i_rest] * 1e3}] [expr {[dict get $high i_top] * 1e3}] [lindex $levels end]]
+        puts $channel [format "M1 gate drift over the %s dBm hold %.1f mV" \
+            [lindex $levels end] [expr {[dict get $high gate_drift] * 1e3}]]
     }
-    lassign $low_worst pair volts junction
-    puts $channel [format "%6s dBm  EN low, largest pair %-14s %.3f V  largest junction %.3f V" \
-        $p_low $pair $volts $junction]
-    puts $channel "pin_safe_dbm [expr {$safe eq "" ? "none" : $safe}]"
+    if {[dict exists $result low]} {
+        lassign [dict get $result low worst] pair volts junction
+        puts $channel [format "%6s dBm  EN low, largest pair %-14s %.3f V  largest junction %.3f V" \
+            [dict get $plan p_low] $pair $volts $junction]
+    }
     close $channel
+}
+
+# Figures of the runs that were made, and only of those
+proc stress::figures {result} {
+    set plan [dict get $result plan]
+    measure::figure hold_ns %.1f [expr {[dict get $plan t_hold] * 1e9}]
+
+    if {[dict exists $result high]} {
+        set high [dict get $result high]
+        set levels [dict get $plan levels]
+        dict for {device values} [lindex [dict get $high peaks] end] {
+            dict for {pair volts} $values {
+                measure::figure ${device}_v$pair %.3f $volts
+            }
+        }
+        set step 0
+        foreach level $levels worst [dict get $high worsts] {
+            incr step
+            measure::figure step${step}_dbm %g $level
+            measure::figure step${step}_pair_v %.3f [lindex $worst 1]
+            measure::figure step${step}_junction_v %.3f [lindex $worst 2]
+        }
+        # no safe level prints 10 dB below the lowest, a failing value
+        set safe [dict get $high safe]
+        measure::figure pin_safe_dbm %g [expr {$safe eq "" ? [lindex $levels 0] - 10.0 : $safe}]
+        measure::figure i_rest_ma %.3f [expr {[dict get $high i_rest] * 1e3}]
+        measure::figure i_top_ma %.3f [expr {[dict get $high i_top] * 1e3}]
+        measure::figure gate_drift_mv %.1f [expr {[dict get $high gate_drift] * 1e3}]
+    }
+
+    if {[dict exists $result low]} {
+        set low [dict get $result low]
+        dict for {device values} [dict get $low peaks] {
+            dict for {pair volts} $values {
+                measure::figure ${device}_v${pair}_low %.3f $volts
+            }
+        }
+        measure::figure en_low_dbm %g [dict get $plan p_low]
+        measure::figure en_low_max_v %.3f [lindex [dict get $low worst] 1]
+    }
 }
 
 # Arguments: run folder, then optionally the netlist folder and the top cell
@@ -345,27 +500,8 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
             set netlists build/netlist
             set top circuit/lna.spice
         }
-        lassign [stress::main $dir $netlists $top] levels worsts safe peaks_list low_peaks low_worst p_low
-        stress::report [file join $dir stress_peaks.txt] $levels $worsts $safe $peaks_list $low_peaks $low_worst $p_low
-
-        # every pair at the highest level and with EN low
-        array set peaks $peaks_list
-        set top_step [llength $levels]
-        dict for {device values} $peaks($top_step) {
-            dict for {pair volts} $values {
-                measure::figure ${device}_v$pair %.3f $volts
-                measure::figure ${device}_v${pair}_low %.3f [dict get $low_peaks $device $pair]
-            }
-        }
-        set step 0
-        foreach level $levels worst $worsts {
-            incr step
-            measure::figure step${step}_dbm %g $level
-            measure::figure step${step}_pair_v %.3f [lindex $worst 1]
-            measure::figure step${step}_junction_v %.3f [lindex $worst 2]
-        }
-        # no safe level prints 10 dB below the lowest, a failing value
-        measure::figure pin_safe_dbm %g [expr {$safe eq "" ? [lindex $levels 0] - 10.0 : $safe}]
-        measure::figure en_low_max_v %.3f [lindex $low_worst 1]
+        set result [stress::main $dir $netlists $top]
+        stress::report [file join $dir stress_peaks.txt] $result
+        stress::figures $result
     }
 }

@@ -95,6 +95,18 @@ test peak-3 {safe level stops at the first level over a rating} -body {
         [stress::safe_level {-30 -20} {{a 1.2 2.0} {a 1.2 13.0}}]
 } -result {-20 {} -30}
 
+test peak-4 {worst rated pair and junction, devices in both orders} -body {
+    set first [dict create m1 {gs 1.2 gd 1.5 db 3.0} m2 {gs 1.4 ds 1.1 sb 4.0}]
+    set second [dict create m2 {gs 1.4 ds 1.1 sb 4.0} m1 {gs 1.2 gd 1.5 db 3.0}]
+    set third [dict create m1 {gs 1.2 gd 1.3 db 5.0} m2 {gs 1.4 ds 1.1 sb 4.0}]
+    list [stress::worst $first] [stress::worst $second] [stress::worst $third]
+} -result {{{m1 gd} 1.5 4.0} {{m1 gd} 1.5 4.0} {{m2 gs} 1.4 5.0}}
+
+test peak-5 {span of a window, ends on and between samples} -body {
+    set times {0 1 2 3 4 5}
+    list [stress::span $times 1 3] [stress::span $times 1.5 3.5] [stress::span $times 0 5]
+} -result {{1 3} {2 3} {0 5}}
+
 # ------------------------------------------------------------------------------
 # Post script on waveforms of known peaks
 # ------------------------------------------------------------------------------
@@ -106,8 +118,15 @@ test stress-1 {known peaks: |VGD| of M2 is 1.3 A, |VGD| of the clamp 2.6 V} -bod
         [near [dict get $got step5_pair_v] 1.69 0.005] \
         [near [dict get $got step4_pair_v] 1.30 0.005] \
         [near [dict get $got en_low_max_v] 2.60 0.005] \
-        [near [dict get $got bias_mc_vgd_low] 2.60 0.005]
-} -result {-10 1 1 1 1 1 1}
+        [near [dict get $got bias_mc_vgd_low] 2.60 0.005] \
+        [dict get $got hold_ns] [dict get $got en_low_dbm]
+} -result {-10 1 1 1 1 1 1 4.0 0}
+
+test stress-5 {currents at rest and at the top level, and M1's gate drift} -body {
+    set got [figures stress_known]
+    list [near [dict get $got i_rest_ma] 5.0 0.02] [near [dict get $got i_top_ma] 9.0 0.005] \
+        [near [dict get $got gate_drift_mv] 40.0 0.5]
+} -result {1 1 1}
 
 test stress-2 {drain and source given in the other order} -body {
     set normal [figures stress_known]
@@ -125,11 +144,23 @@ test stress-4 {a leaf two levels down: the clamp in lna_output under lna_tank} -
         [near [dict get $got output_mcl_vgs_low] 0.0 0.005]
 } -result {1 0.000 1}
 
+test stress-6 {one run made: only its own figures} -body {
+    set high [figures stress_high_only]
+    set low [figures stress_low_only]
+    list [dict exists $high pin_safe_dbm] [dict exists $high en_low_max_v] \
+        [llength [lsearch -all -regexp [dict keys $high] {_low$}]] \
+        [dict exists $low pin_safe_dbm] [dict exists $low i_rest_ma] \
+        [near [dict get $low en_low_max_v] 2.60 0.005] [dict get $low en_low_dbm] \
+        [llength [lsearch -all -regexp [dict keys $low] {^step}]]
+} -result {1 0 0 0 0 1 10 0}
+
 test stress-3 {missing, garbled and inconsistent inputs are refused} -body {
-    list [refused stress_no_low] [refused stress_garbled] [refused stress_missing_net] \
-        [refused stress_flat_levels] [refused stress_bias_off] [refused no_such_case] \
+    list [refused stress_no_low] [refused stress_no_high] [refused stress_stale_low] \
+        [refused stress_no_run] [refused stress_bad_flag] [refused stress_garbled] \
+        [refused stress_missing_net] [refused stress_flat_levels] [refused stress_no_times] \
+        [refused stress_short_hold] [refused stress_bias_off] [refused no_such_case] \
         [refused stress_known no_such_netlist]
-} -result {refused refused refused refused refused refused refused}
+} -result {refused refused refused refused refused refused refused refused refused refused refused refused refused}
 
 file delete -force $scratch_root
 cleanupTests

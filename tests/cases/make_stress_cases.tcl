@@ -75,27 +75,39 @@ set names {time i_supply v(vdd) v(vss) v(en) v(xdut.g) v(xdut.s) v(xdut.d)
     v(xdut.xcascode.x) v(xdut.xcascode.g2) v(xdut.xbias.enb)
     v(xdut.xbias.vn) v(xdut.xbias.vp)}
 
-# Tone of 2.5 GHz sampled every 10 ps, so every crest falls on a sample.
+# Schedule: 1 ns of rest, five levels of 1 ns, the top two held for 4 ns
+set hold   4e-9
+set starts {1e-9 2e-9 3e-9 4e-9 5e-9 6e-9 10e-9}
+set end    14e-9
+
+# Tone of 2.5 GHz sampled every 10 ps, so every crest falls on a sample and a
+# tenth of the hold is one period.
 # EN high, level k of amplitude A: D = 1.2 - 0.3 A + A sin, X = 0.4 + 0.5 A sin,
 # G2 = 1.2, so |VGD| of M2 is 1.3 A (its trough) and |VDS| of M2 is 0.8 + 0.2 A.
-proc high_rows {amplitudes t_step current} {
+# The current is 5 mA at rest and 5.5 + 0.5 k mA at level k. M1's gate
+# rises by 50 mV over the top level, so its drift from the second tenth to
+# the last is 40 mV.
+proc high_rows {amplitudes rest_ma} {
     set rows {}
-    set count [expr {round([llength $amplitudes] * $t_step / 10e-12)}]
+    set count [expr {round($::end / 10e-12)}]
+    set top [lindex $::starts end]
     for {set n 0} {$n <= $count} {incr n} {
         set t [expr {$n * 10e-12}]
-        set k [expr {min(int($t / $t_step), [llength $amplitudes] - 1)}]
-        set a [lindex $amplitudes $k]
+        set k [expr {[lsearch -sorted -bisect -real -increasing $::starts [expr {$t + 1e-15}]] + 1}]
+        set a [expr {$k == 0 ? 0.0 : [lindex $amplitudes [expr {$k - 1}]]}]
+        set current [expr {$k == 0 ? $rest_ma : 5.5 + 0.5 * $k}]
+        set gate [expr {$t > $top ? 0.7 + 0.05 * ($t - $top) / $::hold : 0.7}]
         set s [expr {sin(2.0 * $::pi * 2.5e9 * $t)}]
-        lappend rows [list $t $current 1.2 0.0 1.2 [expr {0.7 + 0.1 * $s}] 0.0 \
+        lappend rows [list $t [expr {$current * 1e-3}] 1.2 0.0 1.2 [expr {$gate + 0.1 * $s}] 0.0 \
             [expr {1.2 - 0.3 * $a + $a * $s}] [expr {0.4 + 0.5 * $a * $s}] 1.2 0.0 0.5 0.6]
     }
     return $rows
 }
 
 # EN low: G = 1.4 sin and ENB = 1.2, so |VGD| of the clamp MC is 2.6 V
-proc low_rows {t_low} {
+proc low_rows {} {
     set rows {}
-    set count [expr {round($t_low / 10e-12)}]
+    set count [expr {round($::hold / 10e-12)}]
     for {set n 0} {$n <= $count} {incr n} {
         set t [expr {$n * 10e-12}]
         set s [expr {sin(2.0 * $::pi * 2.5e9 * $t)}]
@@ -112,10 +124,13 @@ proc table {names rows} {
     return "[join $lines \n]\n"
 }
 
-proc run_case {name levels info high low} {
+proc run_case {name levels times info high low} {
     set folder [file join $::here $name]
     file delete -force $folder
     write_file [file join $folder stress_levels.txt] "[note]\n$levels\n"
+    if {$times ne ""} {
+        write_file [file join $folder stress_times.txt] "[note]\n$times\n"
+    }
     write_file [file join $folder stress_info.txt] "[note]\n$info\n"
     if {$high ne ""} {
         write_file [file join $folder stress_high.dat] $high
@@ -125,21 +140,34 @@ proc run_case {name levels info high low} {
     }
 }
 
+# info: hold, EN low level, design current, EN high run made, EN low run made
 set levels "-30 -20 -15 -10 -5 -3 0"
+set times "$starts $end"
 set amplitudes {0.1 0.3 0.6 1.0 1.3 1.5 1.8}
-set info "1e-9 0 2e-9 7.9"
-set high [table $names [high_rows $amplitudes 1e-9 8e-3]]
-set low [table $names [low_rows 2e-9]]
+set high [table $names [high_rows $amplitudes 5.0]]
+set low [table $names [low_rows]]
 
-run_case stress_known $levels $info $high $low
-run_case stress_no_low $levels $info $high ""
-run_case stress_bias_off $levels $info [table $names [high_rows $amplitudes 1e-9 1e-6]] $low
-run_case stress_flat_levels "-30 -20 -15 -10 -10 -3 0" $info $high $low
+run_case stress_known $levels $times "$hold 0 7.9 1 1" $high $low
+run_case stress_high_only $levels $times "$hold 0 7.9 1 0" $high ""
+run_case stress_low_only $levels $times "$hold 10 7.9 0 1" "" $low
+
+# runs missing, left over or not asked for
+run_case stress_no_low $levels $times "$hold 0 7.9 1 1" $high ""
+run_case stress_no_high $levels $times "$hold 0 7.9 1 1" "" $low
+run_case stress_stale_low $levels $times "$hold 0 7.9 1 0" $high $low
+run_case stress_no_run $levels $times "$hold 0 7.9 0 0" $high $low
+run_case stress_bad_flag $levels $times "$hold 0 7.9 1 0.5" $high $low
+
+# schedule and bias faults
+run_case stress_bias_off $levels $times "$hold 0 7.9 1 1" [table $names [high_rows $amplitudes 0.001]] $low
+run_case stress_flat_levels "-30 -20 -15 -10 -10 -3 0" $times "$hold 0 7.9 1 1" $high $low
+run_case stress_no_times $levels "" "$hold 0 7.9 1 1" $high $low
+run_case stress_short_hold $levels $times "8e-9 0 7.9 1 1" $high $low
 
 # one garbled sample, and one net left out of the table
 set garbled [split $high \n]
 lset garbled 40 [regsub {^(\S+) (\S+)} [lindex $garbled 40] {\1 8.0e-3x}]
-run_case stress_garbled $levels $info [join $garbled \n] $low
+run_case stress_garbled $levels $times "$hold 0 7.9 1 1" [join $garbled \n] $low
 set short [lrange $names 0 end-1]
-set rows [lmap row [high_rows $amplitudes 1e-9 8e-3] { lrange $row 0 end-1 }]
-run_case stress_missing_net $levels $info [table $short $rows] $low
+set rows [lmap row [high_rows $amplitudes 5.0] { lrange $row 0 end-1 }]
+run_case stress_missing_net $levels $times "$hold 0 7.9 1 1" [table $short $rows] $low
