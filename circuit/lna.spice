@@ -17,6 +17,9 @@ Xtank     D     RFOUT  VDD  VSS  VSSO       lna_tank
 Cw_rfin   RFIN   VSS  60f
 Cw_g      G      VSS  20f
 Cw_s      S      VSS  20f
+* D runs to Ld over a Metal1 shield on VSSO: 1.5 times the 25 fF of the
+* unshielded route, but its current returns through VSSO, not through VSS
+* and M1's source loop
 Cw_d      D      VSSO 38f
 Cw_rfout  RFOUT  VSS  60f
 

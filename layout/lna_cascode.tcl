@@ -298,7 +298,10 @@ set g2b_low   [expr {$g2_high + 0.6}]
 set g2b_high  [expr {$g2b_low + 0.6}]
 
 # ends of the strips, where they meet their bands
-set s_end [expr {$s_high - 0.45}]
+# M1's source strips run 0.75 um into the S band, room for two Via2 cuts
+# each: one cut would carry 75 % of the kit's EM figure at 9 mA. They stop
+# 0.15 um under the G band's edge on Metal4 (some hundredths of a fF to S).
+set s_end [expr {$s_high - 0.75}]
 set d_end [expr {$d_low + 0.9}]
 
 # ------------------------------------------------------------------------------

@@ -64,8 +64,9 @@ set mcl_x        [expr {$d_x2 + 1.7}]
 # ------------------------------------------------------------------------------
 # RC2 along the bottom, TAP above it and VSSO below
 # ------------------------------------------------------------------------------
-# The heads run the full 65 um, so both are fed over their whole length by
-# bands on Metal2 to Metal4; a head alone would add several ohms to 3.1 ohm.
+# The heads run the full 17 um, so both are fed over their whole length by
+# bands on Metal2 to Metal4; fed from one end, a head would add its own
+# length's resistance to RC2's 11.7 ohm (7.6 ohm of body, 2.1 ohm each head).
 set rc2_box [place RC2 rppd 0.0 0.0 w $rc2_w l $rc2_l bar 0 guard 0]
 lassign $rc2_box rc2_x1 rc2_y1 rc2_x2 rc2_y2
 set rc2_yc   [expr {($rc2_y1 + $rc2_y2) / 2.0}]
