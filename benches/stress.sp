@@ -16,15 +16,24 @@
 .param p6 = -3
 .param p7 = 0
 
-* schedule: a quiet start, short low levels, then the top two levels held
+* schedule: a quiet start, short steps, then the top level held
 .param t_rest = 2n
 .param t_step = 4n
 .param t_edge = 0.1n
 
-* Hold of the top two levels and of the EN low run. The gate feed (RB from VB
-* and the gate's capacitance) settles with about 60 ns, so any bias drift
-* under the tone needs over three time constants to show.
+* Hold of the top level. The gate feed (RB from VB and the gate's
+* capacitance) settles with about 60 ns, so any bias drift under the tone
+* needs over three time constants to show. The -3 dBm step gets 4 ns like
+* the others: holding it too doubled the EN high run.
 .param t_hold = 200n
+
+* Length of the EN low run. With EN low the gate feed is off and MC holds G
+* at VSS. In 200 ns runs at tt, at 0 and +10 dBm, every saved node but the
+* idle replica's (VB, XB, G2B and the header) kept the same peaks from 10 ns
+* to the end within 10 mV; the replica's drifted by at most 20 mV over the
+* 200 ns, far from any rating. 50 ns is five times that settling, at a
+* quarter of the run time.
+.param t_low = 50n
 
 * level starts and the end of the EN high run
 .param t1 = {t_rest}
@@ -33,7 +42,7 @@
 .param t4 = {t3 + t_step}
 .param t5 = {t4 + t_step}
 .param t6 = {t5 + t_step}
-.param t7 = {t6 + t_hold}
+.param t7 = {t6 + t_step}
 .param t8 = {t7 + t_hold}
 
 * EN low run: one level
@@ -63,8 +72,9 @@
 .csparam start_6     = {t6}
 .csparam start_7     = {t7}
 .csparam stop_high   = {t8}
-.csparam stop_low    = {t_hold}
+.csparam stop_low    = {t_low}
 .csparam info_t_hold = {t_hold}
+.csparam info_t_low  = {t_low}
 .csparam info_p_low  = {p_low}
 .csparam info_design = {design_ma}
 .csparam make_high   = {run_high}
@@ -103,6 +113,8 @@ Xpad   rfin  vdd  vss  rfin_pad
 
 * Gear completes the large-signal runs where trapezoidal stops. KLU gave the
 * same peaks as the default solver to 1 mV, in three quarters of the time.
+* The step is at most 4 ps, 43 points a period of the tone: at tt with EN
+* low every peak was within 1 mV of a run at 2 ps, in 5 minutes against 12.
 .options method=gear klu
 
 .control
@@ -111,7 +123,7 @@ set wr_singlescale
 set wr_vecnames
 echo "$&level_1 $&level_2 $&level_3 $&level_4 $&level_5 $&level_6 $&level_7" > stress_levels.txt
 echo "$&start_1 $&start_2 $&start_3 $&start_4 $&start_5 $&start_6 $&start_7 $&stop_high" > stress_times.txt
-echo "$&info_t_hold $&info_p_low $&info_design $&make_high $&make_low" > stress_info.txt
+echo "$&info_t_hold $&info_t_low $&info_p_low $&info_design $&make_high $&make_low" > stress_info.txt
 
 * Every net on a MOS terminal of lna_cascode and lna_bias. The post script
 * takes the terminals from the schematic netlists and fails on a net missing
@@ -124,7 +136,7 @@ save i(Vsup) v(vdd) v(vss) v(en) v(xdut.g) v(xdut.s) v(xdut.d) v(xdut.vb)
 
 * EN high
 if make_high > 0.5
-  tran 2p $&stop_high 0 2p
+  tran 4p $&stop_high 0 4p
   let i_supply = -i(Vsup)
   wrdata stress_high.dat i_supply v(vdd) v(vss) v(en) v(xdut.g) v(xdut.s) v(xdut.d) v(xdut.vb)
 + v(xdut.xcascode.x) v(xdut.xcascode.g2) v(xdut.xcascode.g2b) v(xdut.xcascode.xb) v(xdut.xcascode.header)
@@ -136,7 +148,7 @@ end
 if make_low > 0.5
   alterparam en_on = 0
   reset
-  tran 2p $&stop_low 0 2p
+  tran 4p $&stop_low 0 4p
   let i_supply = -i(Vsup)
   wrdata stress_low.dat i_supply v(vdd) v(vss) v(en) v(xdut.g) v(xdut.s) v(xdut.d) v(xdut.vb)
 + v(xdut.xcascode.x) v(xdut.xcascode.g2) v(xdut.xcascode.g2b) v(xdut.xcascode.xb) v(xdut.xcascode.header)

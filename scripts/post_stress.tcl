@@ -279,11 +279,12 @@ proc stress::safe_level {levels worsts} {
 # ------------------------------------------------------------------------------
 
 # Levels, their starts and the end of the EN high run, and the run record:
-# hold, EN low level, design current and the two run flags
+# hold, length of the EN low run, EN low level, design current and the two
+# run flags
 proc stress::schedule {dir} {
     set levels [measure::record [file join $dir stress_levels.txt] 7]
     set times [measure::record [file join $dir stress_times.txt] 8]
-    lassign [measure::record [file join $dir stress_info.txt] 5] t_hold p_low design_ma run_high run_low
+    lassign [measure::record [file join $dir stress_info.txt] 6] t_hold t_low p_low design_ma run_high run_low
     for {set k 1} {$k < [llength $levels]} {incr k} {
         if {[lindex $levels $k] <= [lindex $levels [expr {$k - 1}]]} {
             error "stress_levels.txt: levels '$levels' do not rise"
@@ -297,8 +298,8 @@ proc stress::schedule {dir} {
             error "stress_times.txt: times '$times' do not rise"
         }
     }
-    if {$t_hold <= 0.0 || $design_ma <= 0.0} {
-        error "stress_info.txt: hold $t_hold s and current $design_ma mA must be positive"
+    if {$t_hold <= 0.0 || $t_low <= 0.0 || $design_ma <= 0.0} {
+        error "stress_info.txt: hold $t_hold s, EN low run $t_low s and current $design_ma mA must be positive"
     }
     set top [expr {[lindex $times end] - [lindex $times end-1]}]
     if {abs($top - $t_hold) > 1e-6 * $t_hold} {
@@ -312,7 +313,7 @@ proc stress::schedule {dir} {
     if {!$run_high && !$run_low} {
         error "stress_info.txt: neither run was made"
     }
-    dict create levels $levels times $times t_hold $t_hold p_low $p_low design_ma $design_ma \
+    dict create levels $levels times $times t_hold $t_hold t_low $t_low p_low $p_low design_ma $design_ma \
         run_high [expr {int($run_high)}] run_low [expr {int($run_low)}]
 }
 
@@ -397,7 +398,8 @@ proc stress::main {dir netlists top} {
     set low [stress::run_waves $dir low [dict get $plan run_low]]
     if {$low ne ""} {
         lassign $low low_path waves
-        set low_peaks [stress::device_peaks $waves $devices [expr {$t_hold / 2.0}] $t_hold $low_path]
+        set t_low [dict get $plan t_low]
+        set low_peaks [stress::device_peaks $waves $devices [expr {$t_low / 2.0}] $t_low $low_path]
         dict set result low [dict create peaks $low_peaks worst [stress::worst $low_peaks]]
     }
     return $result
@@ -424,7 +426,8 @@ proc stress::report {path result} {
         }
     }
     puts $channel ""
-    puts $channel [format "hold of the top levels and the EN low run %.0f ns" [expr {[dict get $plan t_hold] * 1e9}]]
+    puts $channel [format "hold of the top level %.0f ns, EN low run %.0f ns" \
+        [expr {[dict get $plan t_hold] * 1e9}] [expr {[dict get $plan t_low] * 1e9}]]
     if {[dict exists $result high]} {
         set high [dict get $result high]
         foreach level $levels worst [dict get $high worsts] {
@@ -451,6 +454,7 @@ proc stress::report {path result} {
 proc stress::figures {result} {
     set plan [dict get $result plan]
     measure::figure hold_ns %.1f [expr {[dict get $plan t_hold] * 1e9}]
+    measure::figure low_ns %.1f [expr {[dict get $plan t_low] * 1e9}]
 
     if {[dict exists $result high]} {
         set high [dict get $result high]

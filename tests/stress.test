@@ -119,8 +119,8 @@ test stress-1 {known peaks: |VGD| of M2 is 1.3 A, |VGD| of the clamp 2.6 V} -bod
         [near [dict get $got step4_pair_v] 1.30 0.005] \
         [near [dict get $got en_low_max_v] 2.60 0.005] \
         [near [dict get $got bias_mc_vgd_low] 2.60 0.005] \
-        [dict get $got hold_ns] [dict get $got en_low_dbm]
-} -result {-10 1 1 1 1 1 1 4.0 0}
+        [dict get $got hold_ns] [dict get $got low_ns] [dict get $got en_low_dbm]
+} -result {-10 1 1 1 1 1 1 4.0 2.0 0}
 
 test stress-5 {currents at rest and at the top level, and M1's gate drift} -body {
     set got [figures stress_known]
@@ -158,9 +158,9 @@ test stress-3 {missing, garbled and inconsistent inputs are refused} -body {
     list [refused stress_no_low] [refused stress_no_high] [refused stress_stale_low] \
         [refused stress_no_run] [refused stress_bad_flag] [refused stress_garbled] \
         [refused stress_missing_net] [refused stress_flat_levels] [refused stress_no_times] \
-        [refused stress_short_hold] [refused stress_bias_off] [refused no_such_case] \
-        [refused stress_known no_such_netlist]
-} -result {refused refused refused refused refused refused refused refused refused refused refused refused refused}
+        [refused stress_short_hold] [refused stress_short_low] [refused stress_bias_off] \
+        [refused no_such_case] [refused stress_known no_such_netlist]
+} -result {refused refused refused refused refused refused refused refused refused refused refused refused refused refused}
 
 file delete -force $scratch_root
 cleanupTests

@@ -77,6 +77,7 @@ set names {time i_supply v(vdd) v(vss) v(en) v(xdut.g) v(xdut.s) v(xdut.d)
 
 # Schedule: 1 ns of rest, five levels of 1 ns, the top two held for 4 ns
 set hold   4e-9
+set low_run 2e-9
 set starts {1e-9 2e-9 3e-9 4e-9 5e-9 6e-9 10e-9}
 set end    14e-9
 
@@ -104,10 +105,10 @@ proc high_rows {amplitudes rest_ma} {
     return $rows
 }
 
-# EN low: G = 1.4 sin and ENB = 1.2, so |VGD| of the clamp MC is 2.6 V
+# EN low, 2 ns: G = 1.4 sin and ENB = 1.2, so |VGD| of the clamp MC is 2.6 V
 proc low_rows {} {
     set rows {}
-    set count [expr {round($::hold / 10e-12)}]
+    set count [expr {round($::low_run / 10e-12)}]
     for {set n 0} {$n <= $count} {incr n} {
         set t [expr {$n * 10e-12}]
         set s [expr {sin(2.0 * $::pi * 2.5e9 * $t)}]
@@ -140,34 +141,36 @@ proc run_case {name levels times info high low} {
     }
 }
 
-# info: hold, EN low level, design current, EN high run made, EN low run made
+# info: hold, EN low run, EN low level, design current, EN high run made,
+# EN low run made
 set levels "-30 -20 -15 -10 -5 -3 0"
 set times "$starts $end"
 set amplitudes {0.1 0.3 0.6 1.0 1.3 1.5 1.8}
 set high [table $names [high_rows $amplitudes 5.0]]
 set low [table $names [low_rows]]
 
-run_case stress_known $levels $times "$hold 0 7.9 1 1" $high $low
-run_case stress_high_only $levels $times "$hold 0 7.9 1 0" $high ""
-run_case stress_low_only $levels $times "$hold 10 7.9 0 1" "" $low
+run_case stress_known $levels $times "$hold $low_run 0 7.9 1 1" $high $low
+run_case stress_high_only $levels $times "$hold $low_run 0 7.9 1 0" $high ""
+run_case stress_low_only $levels $times "$hold $low_run 10 7.9 0 1" "" $low
 
 # runs missing, left over or not asked for
-run_case stress_no_low $levels $times "$hold 0 7.9 1 1" $high ""
-run_case stress_no_high $levels $times "$hold 0 7.9 1 1" "" $low
-run_case stress_stale_low $levels $times "$hold 0 7.9 1 0" $high $low
-run_case stress_no_run $levels $times "$hold 0 7.9 0 0" $high $low
-run_case stress_bad_flag $levels $times "$hold 0 7.9 1 0.5" $high $low
+run_case stress_no_low $levels $times "$hold $low_run 0 7.9 1 1" $high ""
+run_case stress_no_high $levels $times "$hold $low_run 0 7.9 1 1" "" $low
+run_case stress_stale_low $levels $times "$hold $low_run 0 7.9 1 0" $high $low
+run_case stress_no_run $levels $times "$hold $low_run 0 7.9 0 0" $high $low
+run_case stress_bad_flag $levels $times "$hold $low_run 0 7.9 1 0.5" $high $low
 
 # schedule and bias faults
-run_case stress_bias_off $levels $times "$hold 0 7.9 1 1" [table $names [high_rows $amplitudes 0.001]] $low
-run_case stress_flat_levels "-30 -20 -15 -10 -10 -3 0" $times "$hold 0 7.9 1 1" $high $low
-run_case stress_no_times $levels "" "$hold 0 7.9 1 1" $high $low
-run_case stress_short_hold $levels $times "8e-9 0 7.9 1 1" $high $low
+run_case stress_bias_off $levels $times "$hold $low_run 0 7.9 1 1" [table $names [high_rows $amplitudes 0.001]] $low
+run_case stress_flat_levels "-30 -20 -15 -10 -10 -3 0" $times "$hold $low_run 0 7.9 1 1" $high $low
+run_case stress_no_times $levels "" "$hold $low_run 0 7.9 1 1" $high $low
+run_case stress_short_hold $levels $times "8e-9 $low_run 0 7.9 1 1" $high $low
+run_case stress_short_low $levels $times "$hold 4e-9 0 7.9 1 1" $high $low
 
 # one garbled sample, and one net left out of the table
 set garbled [split $high \n]
 lset garbled 40 [regsub {^(\S+) (\S+)} [lindex $garbled 40] {\1 8.0e-3x}]
-run_case stress_garbled $levels $times "$hold 0 7.9 1 1" [join $garbled \n] $low
+run_case stress_garbled $levels $times "$hold $low_run 0 7.9 1 1" [join $garbled \n] $low
 set short [lrange $names 0 end-1]
 set rows [lmap row [high_rows $amplitudes 5.0] { lrange $row 0 end-1 }]
-run_case stress_missing_net $levels $times "$hold 0 7.9 1 1" [table $short $rows] $low
+run_case stress_missing_net $levels $times "$hold $low_run 0 7.9 1 1" [table $short $rows] $low
