@@ -284,7 +284,7 @@ clean:
 # ------------------------------------------------------------------------------
 # stability sweep and inductor Q plot (not run in CI)
 # ------------------------------------------------------------------------------
-.PHONY: stability_sweep pad_table ind_q10_plot
+.PHONY: stability_sweep pad_table ind_q10_plot stress_hold_q15
 
 RETURNS := 0.01n 0.05n 0.1n 0.2n 0.25n 0.3n 0.4n 0.5n
 BONDS   := 0.5n 2n
@@ -344,6 +344,25 @@ pad_table: $(EXTRACTED)
 	@test $$(wc -l < build/pad/table.txt) -eq $$(($(words $(PAD_CORNERS)) * $(words $(PAD_CASES)) + 1)) || \
 	    { echo "build/pad/table.txt: expected $$(($(words $(PAD_CORNERS)) * $(words $(PAD_CASES)))) rows"; exit 1; }
 	cat build/pad/table.txt
+
+# The stress bench with every inductor at Q 15 and the 0 dBm step held
+# 200 ns, at every corner. CI runs the row stress_pin_q15 with a 20 ns hold,
+# because one 200 ns run takes about 17 minutes; this record shows the peaks
+# and M1's gate drift over the long hold. signoff sim exits 1 where a row
+# misses, so each corner is judged by its printed line of figures.
+STRESS_RUN := build/signoff/lna.sim.stress/spec/stress
+
+stress_hold_q15: $(EXTRACTED)
+	@mkdir -p build/stress_hold
+	signoff sim signoff/lna.toml stress --corner $(shell echo $(CORNERS) | tr ' ' ,) --samples 0 -j 4 \
+	    --at q_ind=15 --at run_low=0 > build/stress_hold/stress.log || true
+	@for corner in $(CORNERS); do \
+	    line=$$(grep "^stress $$corner .*pin_safe_dbm=" build/stress_hold/stress.log) || \
+	        { echo "stress at $$corner printed no pin_safe_dbm, see build/stress_hold/stress.log"; exit 1; }; \
+	    echo "$$line" | grep -o "hold_ns=[^,]*\|pin_safe_dbm=[^,]*\|i_rest_ma=[^,]*\|i_top_ma=[^,]*\|gate_drift_mv=[^,]*" | \
+	        tr '\n' ' ' | sed "s/^/$$corner: /"; echo; \
+	    tail -n 12 $(STRESS_RUN)/$${corner}_q_ind_15_run_low_0/stress_peaks.txt || exit 1; \
+	done
 
 # Q of ind_q10 from 0.1 to 20 GHz, committed as PNG
 ind_q10_plot:

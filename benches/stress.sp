@@ -113,8 +113,12 @@ Xpad   rfin  vdd  vss  rfin_pad
 
 * Gear completes the large-signal runs where trapezoidal stops. KLU gave the
 * same peaks as the default solver to 1 mV, in three quarters of the time.
-* The step is at most 4 ps, 43 points a period of the tone: at tt with EN
-* low every peak was within 1 mV of a run at 2 ps, in 5 minutes against 12.
+* Steps of at most 3 ps with EN high and 4 ps with EN low (57 and 43 points
+* a period of the tone). At tt the peaks at 4 ps were within 2 mV of runs at
+* 2 ps, EN high and low, in about half the time; but at 4 ps the EN high runs
+* at ss_cold and ff_cold stopped with 'timestep too small' just after the
+* 0 dBm step, where 3 ps completes. At ff_cold every pair at 3 ps was
+* within 3 mV of a run at 2 ps.
 .options method=gear klu
 
 .control
@@ -136,7 +140,7 @@ save i(Vsup) v(vdd) v(vss) v(en) v(xdut.g) v(xdut.s) v(xdut.d) v(xdut.vb)
 
 * EN high
 if make_high > 0.5
-  tran 4p $&stop_high 0 4p
+  tran 3p $&stop_high 0 3p
   let i_supply = -i(Vsup)
   wrdata stress_high.dat i_supply v(vdd) v(vss) v(en) v(xdut.g) v(xdut.s) v(xdut.d) v(xdut.vb)
 + v(xdut.xcascode.x) v(xdut.xcascode.g2) v(xdut.xcascode.g2b) v(xdut.xcascode.xb) v(xdut.xcascode.header)
