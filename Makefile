@@ -347,22 +347,25 @@ pad_table: $(EXTRACTED)
 
 # The stress bench with every inductor at Q 15 and the 0 dBm step held
 # 200 ns, at every corner. CI runs the row stress_pin_q15 with a 20 ns hold,
-# because one 200 ns run takes about 17 minutes; this record shows the peaks
-# and M1's gate drift over the long hold. signoff sim exits 1 where a row
-# misses, so each corner is judged by its printed line of figures.
+# because one 200 ns run takes about 20 minutes; this record shows the peaks
+# and M1's gate drift over the long hold beside the 20 ns run. --at adds its
+# values to every row's own, so stress_pin's run becomes the 200 ns run at
+# Q 15, stress_pin_q15 keeps its 20 ns, and the EN low rows (run_high=0 with
+# run_low=0) make no run and print an error. Each corner is judged by the
+# post script's log in its run folder.
 STRESS_RUN := build/signoff/lna.sim.stress/spec/stress
 
 stress_hold_q15: $(EXTRACTED)
 	@mkdir -p build/stress_hold
 	signoff sim signoff/lna.toml stress --corner $(shell echo $(CORNERS) | tr ' ' ,) --samples 0 -j 4 \
 	    --at q_ind=15 --at run_low=0 > build/stress_hold/stress.log || true
-	@for corner in $(CORNERS); do \
-	    line=$$(grep "^stress $$corner .*pin_safe_dbm=" build/stress_hold/stress.log) || \
-	        { echo "stress at $$corner printed no pin_safe_dbm, see build/stress_hold/stress.log"; exit 1; }; \
-	    echo "$$line" | grep -o "hold_ns=[^,]*\|pin_safe_dbm=[^,]*\|i_rest_ma=[^,]*\|i_top_ma=[^,]*\|gate_drift_mv=[^,]*" | \
-	        tr '\n' ' ' | sed "s/^/$$corner: /"; echo; \
-	    tail -n 12 $(STRESS_RUN)/$${corner}_q_ind_15_run_low_0/stress_peaks.txt || exit 1; \
-	done
+	@for corner in $(CORNERS); do for run in q_ind_15.0_run_low_0.0 q_ind_15.0_run_low_0.0_t_hold_20n; do \
+	    log=$(STRESS_RUN)/$${corner}_$$run/post.log; \
+	    grep -q "^pin_safe_dbm = " $$log || { echo "no pin_safe_dbm in $$log"; exit 1; }; \
+	    printf "%-8s " $$corner; \
+	    grep "^hold_ns\|^step7_pair_v\|^cascode_m1_vgs \|^pin_safe_dbm\|^i_rest_ma\|^i_top_ma\|^gate_drift_mv" $$log | \
+	        sed 's/ = /=/' | tr '\n' ' '; echo; \
+	done; done
 
 # Q of ind_q10 from 0.1 to 20 GHz, committed as PNG
 ind_q10_plot:

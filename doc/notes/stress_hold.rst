@@ -34,11 +34,16 @@ Fix
      1.435 V against 1.437 V) and EN low (MC's VGD 1.268 V against 1.269 V).
      At ff_cold, Q 10, every pair at 3 ps was within 3 mV of a run at 2 ps
      (the largest, MPD's VGS, 1.546 V in both), in 17.4 minutes against
-     19.7: the held tone, not the step limit, sets the run time.
+     19.7: the held tone, not the step limit, sets the run time. At
+     ss_cold the two agreed within 2 mV.
    - In the 200 ns holds M1's gate came within 3 mV of its final mean within
      4 ns of the 0 dBm step (ff_cold, Q 10: 0.5075 V over 4 to 24 ns after
      the step, 0.5097 V over the last 20 ns), and the post script's drift
-     figure was at most 1.5 mV at tt and ss_hot, Q 10 and Q 15. So the row
+     figure was at most 1.5 mV at every corner at Q 10 and at tt and ss_hot
+     at Q 15. So the row
      stress_pin holds 200 ns at every corner, and stress_pin_q15 holds 20 ns
-     in CI; ``make stress_hold_q15`` records the 200 ns hold at Q 15 at
-     every corner (datasheet, section 3).
+     in CI. ``make stress_hold_q15`` runs both holds at Q 15 at every
+     corner: the largest pair of the 200 ns hold was within 1 mV of the
+     20 ns one at each (1.481, 1.568, 1.577 and 1.561 V at tt, ss_hot,
+     ss_cold and ff_cold), and the supply current under the tone within
+     0.02 mA (datasheet, section 3).
