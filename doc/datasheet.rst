@@ -19,7 +19,9 @@ through 31 kohm of rhigh. The replica's cascode MBC takes its gate from a
 divider at VB + 0.6 (VDD - VB), which keeps both replica devices in saturation
 from 1.08 to 1.32 V. The tank Ld resonates at the band centre, and the tapped
 pair C1 and C2 transforms the 50 ohm load up to D. A pMOS clamp from D to VDD
-limits the drain's crest under a strong input. EN switches the bias, and with
+limits the drain's crest under a strong input. Its n-well sits on D, so
+that it cannot forward-bias under the tone, and its junction to the
+substrate is part of the tank (section 10). EN switches the bias, and with
 it the amplifier. While EN is low a clamp holds the gate of M1 at VSS and a
 header opens the replica cascode's divider, so the disabled amplifier draws
 less than 1 uA at every corner (0.49 uA at ff, 1.32 V, 85 C).
@@ -35,7 +37,9 @@ lna_cascode (M1, M2, the replica, the cascode gate, the decoupling and the
 snubber), lna_bias (the reference, start-up, enable and gate feed) and
 lna_output (C1, C2, their resistors and the drain clamp). The inductors Lg,
 Ls, Ld and the RFOUT shunt's 2.5 nH are a model (circuit/ind_q10.spice)
-placed by the SPICE levels lna_match and lna_tank. A real-number
+placed by the SPICE levels lna_match and lna_tank, with its Q at 5.825 GHz
+from the deck parameter q_ind: 10, the specification's value, unless a
+table names 8 or 15. A real-number
 SystemVerilog model of the whole amplifier (section 6) serves the receiver's
 system simulations. Each figure below says where it comes from:
 
@@ -169,10 +173,11 @@ keeps M1's VGS at 0 dBm at 1.522 V at ss_cold.
 
 The benches feed VDD through 1 nH and 0.5 ohm of bond wire and return VSS
 and VSSO to the board's ground through 0.1 nH and 0.1 ohm each, with both RF
-ports returned to the board's ground outside them. The next table gives the
-least Rollett K from 0.1 to 20 GHz for each return, the other held at
-0.1 nH, and for both together (``make stability_sweep``, extracted, VDD bond
-wire 1 nH).
+ports returned to the board's ground outside them. The inductor model takes
+its Q at 5.825 GHz from the deck parameter q_ind, 10 unless a row names
+another. The next table gives the least Rollett K from 0.1 to 20 GHz at
+Q 10 for each return, the other held at 0.1 nH, and for both together
+(``make stability_sweep``, extracted, VDD bond wire 1 nH).
 
 .. list-table::
    :header-rows: 1
@@ -185,62 +190,104 @@ wire 1 nH).
      - VSSO swept, ff_cold
      - both, ff_cold
    * - 0.01
-     - 2.86
-     - 3.775
-     - 4.009
-     - 2.648
-     - 3.274
-     - 3.61
+     - 3.149
+     - 2.929
+     - 4.158
+     - 2.912
+     - 2.621
+     - 3.758
    * - 0.05
-     - 1.676
-     - 3.334
-     - 3.579
-     - 1.641
-     - 3.408
-     - 3.716
+     - 1.782
+     - 4.727
+     - 4.319
+     - 1.752
+     - 3.894
+     - 3.853
    * - 0.1
-     - 1.558
-     - 1.558
-     - 1.558
-     - 1.538
-     - 1.538
-     - 1.538
+     - 1.664
+     - 1.664
+     - 1.664
+     - 1.653
+     - 1.653
+     - 1.653
    * - 0.2
-     - 1.574
-     - 1.309
-     - 1.21
-     - 1.561
-     - 1.294
-     - 1.203
+     - 1.683
+     - 1.337
+     - 1.23
+     - 1.681
+     - 1.323
+     - 1.224
+   * - 0.25
+     - 1.691
+     - 1.303
+     - 1.165
+     - 1.686
+     - 1.29
+     - 1.161
    * - 0.3
-     - 1.509
-     - 1.265
-     - 1.119
-     - 1.26
-     - 1.252
-     - 1.108
+     - 1.48
+     - 1.284
+     - 1.128
+     - 1.27
+     - 1.271
+     - 1.114
    * - 0.4
-     - 0.7509
-     - 1.249
-     - 0.477
-     - 0.4989
-     - 1.236
-     - 0.343
+     - 0.8128
+     - 1.265
+     - 0.6202
+     - 0.553
+     - 1.252
+     - 0.4578
    * - 0.5
-     - 0.06969
-     - 1.241
-     - 0.2472
-     - -0.06039
-     - 1.228
-     - 0.1779
+     - 0.2038
+     - 1.255
+     - 0.3545
+     - 0.04407
+     - 1.243
+     - 0.2275
 
-With the returns at 0.1 nH, a VDD bond wire of 0.5 nH gives K 1.634
-at tt and 1.613 at ff_cold, and 2 nH gives 1.525 and 1.506.
-The amplifier is unconditionally stable from 0.1 to 20 GHz for a VSS return
-of at most 0.3 nH and a VSSO return of at most 0.5 nH (the
-largest swept), and for both together up to 0.3 nH. The snubber keeps
-it stable with a return far better than the benches' (0.01 nH on both). The
-operating conditions are summarised below.
+With the returns at 0.1 nH and Q 10, a VDD bond wire of 0.5 nH gives K
+1.77 at tt and 1.761 at ff_cold, and 2 nH gives 1.618 and 1.606. The next
+table gives, for each Q, the largest swept return with K above 1 from 0.1
+to 20 GHz, the other return at 0.1 nH (``make stability_sweep``, which
+prints it with scripts/stability_limits.tcl, extracted). The sweep's steps
+are 0.01, 0.05, 0.1, 0.2, 0.25, 0.3, 0.4 and 0.5 nH, so a limit lies
+between the step given and the next one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Q of every inductor
+     - VSS, tt
+     - VSS, ff_cold
+     - VSSO, tt and ff_cold
+     - both, tt
+     - both, ff_cold
+   * - 8
+     - 0.3 nH
+     - 0.3 nH
+     - 0.5 nH (largest swept)
+     - 0.3 nH
+     - 0.3 nH
+   * - 10
+     - 0.3 nH
+     - 0.3 nH
+     - 0.5 nH (largest swept)
+     - 0.3 nH
+     - 0.3 nH
+   * - 15
+     - 0.3 nH
+     - 0.25 nH
+     - 0.5 nH (largest swept)
+     - 0.25 nH
+     - 0.25 nH
+
+At Q 15 with both returns at 0.3 nH, K is 0.916 at tt and 0.815 at
+ff_cold, which the stretch row k_wide_q15_stretch misses (section 13). A
+lossier inductor damps the loop that the returns close near 6.2 GHz, so Q 8
+gives the most K. The snubber keeps the amplifier stable with returns far
+better than the benches' (0.01 nH on both: K at least 2.486). The operating
+conditions are summarised below.
 
 .. list-table::
    :header-rows: 1
@@ -252,15 +299,16 @@ operating conditions are summarised below.
    * - Temperature
      - -40 to 85 C
    * - VSS and VSSO returns to the board's ground
-     - each at most 0.3 nH (VSSO up to 0.5 nH with VSS at
-       0.1 nH)
+     - each at most 0.25 nH for inductors of Q 8 to 15, and at most 0.3 nH
+       where Q is at most 10 (VSSO up to 0.5 nH with VSS at 0.1 nH)
    * - VDD bond wire
      - 0.5 to 2 nH
    * - RFIN pad
      - diodevdd_2kv and diodevss_2kv to VDD and VSS, 60 fF to VSS
    * - Lg, Ls, Ld and the RFOUT shunt inductor
-     - Q = 10 at 5.825 GHz, with a spiral's loss over frequency
-       (``doc/plots/ind_q10_q.png``)
+     - Q = 8 to 15 at 5.825 GHz, with a spiral's loss over frequency
+       (``doc/plots/ind_q10_q.png`` for Q = 10); the performance tables
+       are at Q = 10 unless they name another
 
 5. Performance
 ==============
@@ -382,6 +430,318 @@ largest NF 2.509 dB. With EN low the IP draws 0.489 uA at ff, 1.32 V,
 85 C (project row idle_ua_hot), most of it the subthreshold current of the
 bias's MN2 while MP7 holds VP at VDD.
 
+Inductor Q
+----------
+
+Every inductor (Lg, Ls, Ld and the RFOUT shunt) takes the same Q. The next
+table gives the rf bench at Q 8, 10 and 15, with 0.1 nH returns where a
+line names no other (``make
+touchstone``, which runs ``signoff sim signoff/lna.toml rf`` at each corner
+with every row's conditions, extracted). The rows s21_q8 (at least 11 dB),
+k_q15 (at least 1.5) and k_wide_q15 (at least 1 with 0.25 nH returns)
+hold them at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - S21, least in band, Q 8 (dB)
+     - 12.903
+     - 11.307
+     - 12.025
+     - 13.533
+   * - S21, least in band, Q 10 (dB)
+     - 14.078
+     - 12.41
+     - 13.151
+     - 14.778
+   * - S21, least in band, Q 15 (dB)
+     - 15.786
+     - 13.996
+     - 14.774
+     - 16.592
+   * - S11, largest in band, Q 8 (dB)
+     - -15.534
+     - -13.983
+     - -14.26
+     - -16.248
+   * - S11, largest in band, Q 10 (dB)
+     - -13.629
+     - -12.372
+     - -12.61
+     - -14.123
+   * - S11, largest in band, Q 15 (dB)
+     - -11.235
+     - -10.332
+     - -10.545
+     - -11.465
+   * - NF, largest in band, Q 8 (dB)
+     - 2.154
+     - 2.756
+     - 1.874
+     - 1.64
+   * - NF, largest in band, Q 10 (dB)
+     - 1.908
+     - 2.468
+     - 1.658
+     - 1.439
+   * - NF, largest in band, Q 15 (dB)
+     - 1.567
+     - 2.068
+     - 1.363
+     - 1.164
+   * - K, least from 0.1 to 20 GHz, Q 8
+     - 1.68
+     - 1.703
+     - 1.736
+     - 1.67
+   * - K, least from 0.1 to 20 GHz, Q 10
+     - 1.664
+     - 1.687
+     - 1.719
+     - 1.653
+   * - K, least from 0.1 to 20 GHz, Q 15
+     - 1.644
+     - 1.667
+     - 1.698
+     - 1.631
+   * - K with 0.25 nH returns, Q 15
+     - 1.16
+     - 1.166
+     - 1.175
+     - 1.155
+   * - K with 0.3 nH returns, Q 10
+     - 1.128
+     - 1.132
+     - 1.14
+     - 1.114
+   * - K with 0.3 nH returns, Q 15 (stretch)
+     - 0.9163
+     - 1.051
+     - 0.9227
+     - 0.8153
+
+A higher Q raises S21 and lowers NF, and moves the input's resonance, so S11
+is largest at Q 15 (-10.332 dB at ss_hot). With 0.3 nH on both returns at
+Q 15, K falls below 1 at tt, ss_cold and ff_cold, which the stretch row
+k_wide_q15_stretch misses (section 13).
+
+RFIN pad
+--------
+
+The match is tuned with the pad of section 1 in place. The next table gives
+the rf bench with no pad, with 30, 60 and 120 fF on the chip's VSS, and with
+the 60 fF, the lower diode and the diodes' substrate returned to the board's
+ground instead (``make pad_table``,
+extracted, Q 10, 0.1 nH returns). The ESD diodes stay in every case but the
+first.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Pad
+     - Returned to
+     - S11, largest in band (dB)
+     - S21, least in band (dB)
+     - K, least from 0.1 to 20 GHz
+   * - tt
+     - none
+     - -
+     - -10.711
+     - 13.63
+     - 3.948
+   * - tt
+     - 30f
+     - chip's VSS
+     - -12.884
+     - 13.953
+     - 1.85
+   * - tt
+     - 60f
+     - chip's VSS
+     - -13.629
+     - 14.078
+     - 1.664
+   * - tt
+     - 120f
+     - chip's VSS
+     - -15.325
+     - 14.315
+     - 1.501
+   * - tt
+     - 60f
+     - board's ground
+     - -13.175
+     - 13.841
+     - 3.479
+   * - ss_hot
+     - none
+     - -
+     - -9.872
+     - 12.005
+     - 4.598
+   * - ss_hot
+     - 30f
+     - chip's VSS
+     - -11.783
+     - 12.304
+     - 1.883
+   * - ss_hot
+     - 60f
+     - chip's VSS
+     - -12.372
+     - 12.41
+     - 1.687
+   * - ss_hot
+     - 120f
+     - chip's VSS
+     - -13.655
+     - 12.609
+     - 1.515
+   * - ss_hot
+     - 60f
+     - board's ground
+     - -12.138
+     - 12.241
+     - 3.734
+   * - ff_cold
+     - none
+     - -
+     - -11.086
+     - 14.377
+     - 3.485
+   * - ff_cold
+     - 30f
+     - chip's VSS
+     - -13.291
+     - 14.648
+     - 1.832
+   * - ff_cold
+     - 60f
+     - chip's VSS
+     - -14.123
+     - 14.778
+     - 1.653
+   * - ff_cold
+     - 120f
+     - chip's VSS
+     - -15.963
+     - 15.036
+     - 1.495
+   * - ff_cold
+     - 60f
+     - board's ground
+     - -13.479
+     - 14.469
+     - 3.298
+
+Without the pad, S11 at ss_hot is -9.872 dB, within the row's -8 dB but
+not the stretch row's -10 dB, and S21 falls by 0.40 to 0.45 dB. A 120 fF pad keeps
+every row, with K down to 1.495 at ff_cold. The pad returned to the board's
+ground raises K above 3, because its current no longer crosses the VSS
+return that Ls shares (note "K at 20 GHz and NF at tt with the RFIN pad").
+
+Noise parameters
+----------------
+
+The next table gives the noise parameters at each corner, fitted from the
+noise of the amplifier driven by seven noiseless source impedances and
+checked against the rf bench's NF with 50 ohm at the same corner (``make
+noise_params``, extracted; the fit's NF at 50 ohm agrees with the rf
+bench's to the fourth decimal at every point). ``make touchstone`` writes the
+same figures as the noise block of each corner's Touchstone file.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - f (GHz)
+     - NFmin (dB)
+     - Rn (ohm)
+     - Zopt (ohm)
+     - NF at 50 ohm (dB)
+   * - tt
+     - 5.725
+     - 1.7951
+     - 13.258
+     - 61.00 + j12.67
+     - 1.8500
+   * - tt
+     - 5.825
+     - 1.8241
+     - 13.630
+     - 62.53 + j10.57
+     - 1.8758
+   * - tt
+     - 5.925
+     - 1.8561
+     - 14.087
+     - 64.17 + j8.48
+     - 1.9077
+   * - ss_hot
+     - 5.725
+     - 2.3572
+     - 16.239
+     - 55.41 + j9.19
+     - 2.3867
+   * - ss_hot
+     - 5.825
+     - 2.3991
+     - 16.785
+     - 56.92 + j6.83
+     - 2.4231
+   * - ss_hot
+     - 5.925
+     - 2.4449
+     - 17.466
+     - 58.54 + j4.45
+     - 2.4681
+   * - ss_cold
+     - 5.725
+     - 1.5676
+     - 10.462
+     - 58.47 + j10.06
+     - 1.5986
+   * - ss_cold
+     - 5.825
+     - 1.5971
+     - 10.795
+     - 59.96 + j7.75
+     - 1.6253
+   * - ss_cold
+     - 5.925
+     - 1.6293
+     - 11.205
+     - 61.55 + j5.43
+     - 1.6578
+   * - ff_cold
+     - 5.725
+     - 1.3344
+     - 10.160
+     - 64.89 + j14.72
+     - 1.3982
+   * - ff_cold
+     - 5.825
+     - 1.3542
+     - 10.419
+     - 66.45 + j12.78
+     - 1.4165
+   * - ff_cold
+     - 5.925
+     - 1.3763
+     - 10.733
+     - 68.09 + j10.85
+     - 1.4394
+
+NF at 50 ohm lies within 0.065 dB of NFmin at every corner and frequency.
+At tt, NFmin at 5.925 GHz is 1.856 dB, so no source match brings NF at tt
+under the 1.8 dB aimed at (section 13).
+
 The S-parameters and the noise figure at tt and at ss_hot, the corner of the
 least S21 and the largest NF, are plotted below (``make plots`` and ``make
 plots_corners``, extracted).
@@ -394,11 +754,16 @@ plots_corners``, extracted).
 
 .. image:: plots/nf_ss_hot.png
 
-Rollett K and abs(delta) from 0.1 to 20 GHz are plotted below at tt and at
-ff_cold (``make stability_plot``, extracted, 0.1 nH on each return). K is
-least at 20 GHz, 1.558 at tt and 1.538 at ff_cold, where the pad's
-capacitance couples the input into the VSS return that Ls shares (note "K at
-20 GHz and NF at tt with the RFIN pad").
+Rollett K, mu and abs(delta) from 0.1 to 60 GHz are plotted below at tt
+and at ff_cold (``make stability_plot``, extracted, 0.1 nH on each return,
+Q 10). Up to 20 GHz, the locked row's last point, K is least at 20 GHz
+(1.664 at tt and 1.653 at ff_cold) and mu is least near 13 GHz (1.214 and
+1.191). Above 20 GHz K falls towards 1 through a passive path, where the
+pad's capacitance couples the input into the VSS return that Ls shares
+(note "K at 20 GHz and NF at tt with the RFIN pad"): at 60 GHz K is 1.019
+at tt and 1.018 at ff_cold, and mu 1.146 and 1.137. The inductor model is
+fitted at 5.825 GHz and is not to be trusted far above 20 GHz, so the curve
+above it shows the trend and not a rating.
 
 .. image:: plots/stability.png
 
@@ -817,10 +1182,12 @@ a 3-finger unit at M1's finger width in the middle of the M1 row with two
 dummies on each side, with MBC above it. The strips of M1 and M2 take their
 vias at one end, so that D, X and S never run side by side on one layer over
 the fingers. VSSO is a Metal5 net under the capacitors with no substrate
-tie. In lna_bias the beta multiplier's pair and its pMOS mirror share one
-centroid, MP3 split in three parts between MP1 and MP2. lna_output places
-the drain clamp's 40 fingers beside C1 and C2 with RC2 along the bottom on
-VSSO. lna_cin is Cin alone, its top plate (5.98 fF to VSS) on G and its
+tie. Each of M1's source strips meets the S band with two Via2 cuts: one
+cut would carry 75 % of the kit's electromigration figure at 9 mA. In
+lna_bias the beta multiplier's pair and its pMOS mirror share one centroid,
+MP3 split in three parts between MP1 and MP2. lna_output places the drain
+clamp MCL, 16 fingers of 5 um in a 10.1 x 7.1 um n-well on D, beside C1 and
+C2 with RC2 along the bottom on VSSO. lna_cin is Cin alone, its top plate (5.98 fF to VSS) on G and its
 bottom plate (17.5 fF) on A. The next table gives each cell's area from its
 LVS and the wiring capacitance of its extraction (``signoff run
 signoff/CELL.toml``).
@@ -838,16 +1205,16 @@ signoff/CELL.toml``).
      - series reactance -12.169 ohm at ff_cold
    * - lna_cascode
      - 39303 um2
-     - 676 fF
+     - 676.7 fF
      - replica ratio error at most 4.45 %
    * - lna_bias
      - 5097 um2
      - 175 fF
      - start-up at most 665.1 ns
    * - lna_output
-     - 1874 um2
-     - 84.9 fF
-     - Re Z at D at least 117.8 ohm
+     - 1349 um2
+     - 68.5 fF
+     - Re Z at D from 162.5 to 247.2 ohm
 
 .. image:: plots/layout_lna_cin.png
 
@@ -860,6 +1227,29 @@ signoff/CELL.toml``).
 In the merged extraction of lna_cascode, D to X is 19.5 fF and S to X
 19.1 fF, against 50 fF each in the drawn release, and G to VSS is 56 fF, most
 of it the kit cell's own (note on the wiring across the cascode).
+
+Two things the extraction leaves out are carried by hand or stated here:
+
+- The drain clamp's n-well on D: the kit's Magic extraction has no n-well to
+  substrate junction, so lna_tank carries it as the kit's ddnwpsub from D to
+  VSS with the drawn area (71.7 um2) and perimeter (34.4 um). ``make
+  wells``, run by ``make test``, reads every n-well of every drawn leaf and
+  fails on one that is neither on VDD nor carried in the level above within
+  5 %.
+- The wire resistance of the G band (Metal4, 2 um wide) and the S band
+  (Metal2, 3.6 um wide) along the M1 row, 90 to 98 um long: the extraction
+  is capacitance only. The design review's estimate of their effective
+  series resistance is 0.58 ohm at G and 0.32 ohm at S. With those two
+  resistors put in series at the top level (``signoff sim signoff/lna.toml
+  rf`` on a copy of circuit/lna.spice, extracted), NF at tt rose from 1.908
+  to 1.954 dB and the least S21 fell from 14.078 to 13.948 dB at tt and from
+  12.410 to 12.292 dB at ss_hot; at Q 8 and ss_hot from 11.307 to 11.190 dB.
+  Every row still holds with them; they are not in the signed-off netlists.
+
+Metal5 and TopMetal1 density inside lna_cascode and lna_cin lie over the
+kit's density limits, which are chip-level rules: the chip's fill and its
+own density check decide them, and signoff runs no density rule on these
+cells.
 
 Magic extracts each RF transistor finger by finger, with rfmode terms on
 every finger. The amplifier is signed off on the project's own netlist of

@@ -359,3 +359,123 @@ not built yet, so its findings are open.
      - minor
      - Not built yet: the wake deck will print the ratio of the two powers.
      - listed in signoff/pending (gain_step).
+
+6. Findings of the review of the release with two grounds and of the third plan change
+======================================================================================
+
+The release with two grounds was reviewed by running it with decks written
+apart from the project's benches around the netlists that the sign-off
+simulated (RV16 to RV22), and the plan's section on wells on signal nets,
+the inductors' Q and the input's rating by running copies of the decks with
+each proposal edited in (PC11 to PC15). Each finding below is fixed or stays
+open with its reason, and the last column names the test or run that covers
+it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV16
+     - The drain clamp's n-well sits on D and no netlist carried it; with it
+       added, k_wide fell to 0.914 at ff_cold.
+     - serious
+     - The well stays on D. MCL redrawn as 16 fingers of 5 um (a 10.1 x
+       7.1 um well of less perimeter), carried in lna_tank as the kit's
+       ddnwpsub from D to VSS with the drawn area and perimeter; D's route
+       over a VSSO shield; the tap retuned (note "The clamp's well on D and
+       the margin against the inductors' Q").
+     - ``make wells`` in ``make test``, tested in tests/wells.test with the
+       planted patch tests/faults/clamp_well_wider.patch; row k_wide at every
+       corner; pending row well_junction ('tool:').
+   * - RV17
+     - The gain margin rested on Q = 10: S21 11.06 dB at ss_hot at Q 8, and
+       24 of 30 mismatch samples met the gain row.
+     - serious
+     - The inductor model takes q_ind (default 10) from the deck; the rf
+       bench runs at Q 8 and 15 through ``at``.
+     - rows s21_q8 at every corner and mismatch_q8 (30 fixed-seed samples at
+       ss_hot), rf bench, extracted.
+   * - RV18
+     - The stated ground-return limit held only up to Q 10: K 0.807 with
+       0.3 nH returns at Q 15, ff_cold.
+     - serious
+     - Rows at Q 15 with 0.1 and 0.25 nH returns; the datasheet gives the
+       largest return of each ground with K above 1 at Q 8, 10 and 15. The
+       stretch row at 0.3 nH and Q 15 is missed (0.815 at ff_cold).
+     - rows k_q15, delta_q15, k_wide_q15 and delta_wide_q15; stretch row
+       k_wide_q15_stretch, listed in signoff/pending; ``make
+       stability_sweep`` with tests/stability_limits.test.
+   * - RV19
+     - The 0 dBm rating left under 1 dB of input; the stress bench's levels
+       lasted 4 ns against the gate feed's 60 ns; the supply current under a
+       tone was not stated.
+     - serious
+     - No limiter at G (PC11). The stress bench holds its top level 200 ns,
+       over three time constants of the gate feed, and runs EN low for
+       50 ns, in which every pair settled in 200 ns runs at tt; it runs at
+       Q 15, rates +10 dBm
+       with EN low, and prints the supply current before the tone and under
+       the top level.
+     - rows stress_pin, stress_pin_q15, stress_en_low and stress_en_low_10
+       at every corner (stress bench, extracted); tests/stress.test, with
+       the cases stress_short_hold and stress_short_low refused.
+   * - RV20
+     - The least K sat at the sweep's last point, 20 GHz.
+     - minor
+     - The datasheet's stability plot runs to 60 GHz with mu, stating that
+       the inductor model is not trustworthy there.
+     - ``make stability_plot`` (tests/plots.test).
+   * - RV21
+     - The input match leant on the pad, which the datasheet did not show.
+     - minor
+     - A datasheet table of S11, S21 and K with no pad, 30, 60 and 120 fF,
+       and 60 fF returned to the board.
+     - ``make pad_table``.
+   * - RV22
+     - One Via2 cut per M1 source strip carried 75 % of the kit's EM figure
+       at 9 mA; RC2's comment was stale; the G and S bands' resistance was
+       in no run; density over the chip-level limit inside the cells.
+     - minor
+     - Two cuts per strip; the comment corrected; the bands' resistance and
+       its effect stated in the datasheet as an estimate; density left to
+       the chip and stated as the chip's.
+     - DRC and LVS of ``signoff run signoff/lna_cascode.toml``; the rest
+       are datasheet statements, not runs.
+   * - PC11
+     - A limiter at G has no size that holds across corners.
+     - serious
+     - No limiter: high gain stays rated 0 dBm, also at Q 15; +10 dBm
+       rated with EN low. The low-gain stretch row stress_pin_low_10 comes
+       with the gain step.
+     - rows stress_pin, stress_pin_q15 and stress_en_low_10; stress_pin_low_10
+       listed in signoff/pending (gain_step).
+   * - PC12
+     - An nMOS drain clamp breaks the 1.6 V rating by construction.
+     - serious
+     - Not taken: MCL stays a pMOS with its well on D.
+     - MCL's pairs in rows stress_pin and stress_en_low_10 (stress bench).
+   * - PC13
+     - The clamp's well on VDD forward-biases D to the well.
+     - serious
+     - Not taken: the well stays on D, carried as a diode in lna_tank.
+     - ``make wells``; rows k_wide and p1db_stretch.
+   * - PC14
+     - The cheapest S21 lever (a centred tank) lowers K.
+     - serious
+     - Every lever was run against the K rows at Q 10 and Q 15 and S21 at
+       Q 8, each attempt recorded (note "The clamp's well on D and the
+       margin against the inductors' Q"); k_wide_q15 at 0.25 nH, with
+       0.3 nH as a stretch row.
+     - rows s21_q8, k_wide, k_wide_q15; stretch row k_wide_q15_stretch.
+   * - PC15
+     - The gain step spends the new rows' margins.
+     - serious
+     - The aims of 11.3 dB for s21_q8 at ss_hot and 1.55 for k_q15 are met
+       on the extracted leaves with little to spare on the first; the gain
+       step is not built yet.
+     - rows s21_q8 and k_q15; gain_step listed in signoff/pending.

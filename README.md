@@ -20,9 +20,10 @@ simulations at each corner, serves the receiver's system simulations.
 RFIN --Lg--A--Cin--+-- G -- M1 (20 x 3 x 2 um)            VDD --Ld--+
     (pad)   lna_cin|         |  X                                   |
                    |         M2 (20 x 3 x 2 um) ------------- D ----+-- lna_output (drawn):
-                   |         |  G2: 2 kohm to VDD, 4 pF to VSSO         C1, C2 with 3.1 ohm to
+                   |         |  G2: 2 kohm to VDD, 4 pF to VSSO         C1, C2 with 11.7 ohm to
                    |         S      replica MB (3 fingers, mid-row)      VSSO, 23 ohm to OSH,
-                   |         Ls     + MBC, gate divider switched by ENB  clamp MCL to VDD
+                   |         Ls     + MBC, gate divider switched by ENB  pMOS clamp MCL to VDD,
+                   |                                                     its n-well on D
                    |         VSS    decoupling and snubber to VSSO        |
                    +-- RB 31 kohm -- VB (replica 0.375 mA) -- lna_bias    +-- RFOUT
                    |                                 (drawn)  |  ENB      OSH --2.5 nH-- VSSO
@@ -35,9 +36,12 @@ levels above them are hand-written SPICE: `circuit/lna_match.spice` (Lg, Cin,
 Ls), `circuit/lna_tank.spice` (Ld, the output network, the RFOUT shunt's
 inductor) and the top cell `circuit/lna.spice` (pins RFIN RFOUT EN VDD VSS
 VSSO) with the estimated loads of the routes to the inductors and the pads.
-The inductors are `circuit/ind_q10.spice`, a lumped model with Q = 10 at
-5.825 GHz and a spiral's loss over frequency, given to the sign-off as a
-SPICE include. Every bench places the chip's RFIN pad outside the IP
+The inductors are `circuit/ind_q10.spice`, a lumped model with a spiral's
+loss over frequency and its Q at 5.825 GHz from the deck parameter `q_ind`
+(10, the specification's value, unless a row runs 8 or 15), given to the
+sign-off as a SPICE include. The kit's extraction carries no n-well
+junction, so `lna_tank.spice` carries the drain clamp's well on D as the
+kit's ddnwpsub, and `make wells` checks it against the layout. Every bench places the chip's RFIN pad outside the IP
 (`benches/pad.spice`: the kit's diodevdd_2kv and diodevss_2kv and 60 fF).
 
 ## Results
@@ -141,10 +145,15 @@ S-parameter and noise table. `make test` is the project's test command and what 
 | `make wells`           | every drawn n-well on VDD, or carried as a ddnwpsub to VSS in the level above |
 | `make headroom`        | VDS above VDSAT of M1, M2, MB, MBC and MP3 at every corner and crossing       |
 | `make crossings`       | the rf, cascode, bias, output and cin benches at the four crossings           |
-| `make stability_sweep` | least K against the VSS and VSSO returns and the VDD bond wire, tt and ff_cold |
+| `make stability_sweep` | least K against the VSS and VSSO returns and the VDD bond wire, tt and ff_cold, at Q 8, 10 and 15, and the largest return of each ground with K above 1 |
+| `make stability_plot`  | K, mu and \|delta\| from 0.1 to 60 GHz at tt and ff_cold, doc/plots/stability.png |
+| `make pad_table`       | S11, S21 and K at tt, ss_hot and ff_cold against the RFIN pad               |
+| `make noise_params`    | NFmin, Rn and Zopt at 5.725, 5.825 and 5.925 GHz at every corner            |
+| `make plots_corners`   | S-parameters and NF at ss_hot, doc/plots                                    |
+| `make stress_hold_q15` | the stress bench at Q 15 with the 0 dBm step held 200 ns, at every corner   |
 | `make ft_extracted`    | gate resistance and fT of the M1 array: schematic, merged and finger by finger |
 | `make model_sweep`     | compression and two-tone sweep of the model at tt, from -40 to 0 dBm          |
-| `make touchstone`      | one Touchstone file per corner from the rf bench, build/touchstone/lna_CORNER.s2p |
+| `make touchstone`      | one Touchstone file per corner from the rf bench, with the noise parameters, build/touchstone/lna_CORNER.s2p |
 | `make plots`, `make layout_plots`, `make ind_q10_plot` | the PNG plots in doc/plots                    |
 
 The targets from `make headroom` on are records outside CI. Their results are
