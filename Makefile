@@ -284,7 +284,7 @@ clean:
 # ------------------------------------------------------------------------------
 # stability sweep and inductor Q plot (not run in CI)
 # ------------------------------------------------------------------------------
-.PHONY: stability_sweep pad_table ind_q10_plot stress_hold_q15
+.PHONY: stability_sweep pad_table ind_q10_plot stress_hold
 
 RETURNS := 0.01n 0.05n 0.1n 0.2n 0.25n 0.3n 0.4n 0.5n
 BONDS   := 0.5n 2n
@@ -345,27 +345,29 @@ pad_table: $(EXTRACTED)
 	    { echo "build/pad/table.txt: expected $$(($(words $(PAD_CORNERS)) * $(words $(PAD_CASES)))) rows"; exit 1; }
 	cat build/pad/table.txt
 
-# The stress bench with every inductor at Q 15 and the 0 dBm step held
-# 200 ns, at every corner. CI runs the row stress_pin_q15 with a 20 ns hold,
-# because one 200 ns run takes about 20 minutes; this record shows the peaks
-# and M1's gate drift over the long hold beside the 20 ns run. --at adds its
-# values to every row's own, so stress_pin's run becomes the 200 ns run at
-# Q 15, stress_pin_q15 keeps its 20 ns, and the EN low rows (run_high=0 with
-# run_low=0) make no run and print an error. Each corner is judged by the
-# post script's log in its run folder.
+# The stress bench with the 0 dBm step held 200 ns, its default, at Q 10 and
+# Q 15 at every corner. CI runs the rows stress_pin and stress_pin_q15 with a
+# 20 ns hold, because one 200 ns run takes about 20 minutes; this record
+# shows the peaks, the supply current and M1's gate drift over the long
+# hold. --at takes the place of a row's own value, so the two EN high rows
+# run with the 200 ns hold, and the EN low rows (run_high=0 with run_low=0)
+# make no run and print an error. Each run is judged by the post script's
+# log in its folder.
 STRESS_RUN := build/signoff/lna.sim.stress/spec/stress
 
-stress_hold_q15: $(EXTRACTED)
+stress_hold: $(EXTRACTED)
 	@mkdir -p build/stress_hold
-	signoff sim signoff/lna.toml stress --corner $(shell echo $(CORNERS) | tr ' ' ,) --samples 0 -j 4 \
-	    --at q_ind=15 --at run_low=0 > build/stress_hold/stress.log || true
-	@for corner in $(CORNERS); do for run in q_ind_15.0_run_low_0.0 q_ind_15.0_run_low_0.0_t_hold_20n; do \
-	    log=$(STRESS_RUN)/$${corner}_$$run/post.log; \
-	    grep -q "^pin_safe_dbm = " $$log || { echo "no pin_safe_dbm in $$log"; exit 1; }; \
-	    printf "%-8s " $$corner; \
-	    grep "^hold_ns\|^step7_pair_v\|^cascode_m1_vgs \|^pin_safe_dbm\|^i_rest_ma\|^i_top_ma\|^gate_drift_mv" $$log | \
+	signoff sim signoff/lna.toml stress --corner $(shell echo $(CORNERS) | tr ' ' ,) --samples 0 \
+	    --at t_hold=200n --at run_low=0 > build/stress_hold/stress.log || true
+	@for corner in $(CORNERS); do for q in run_low q_ind_15; do \
+	    log=$$(ls $(STRESS_RUN)/$${corner}_$${q}*_t_hold_200n/post.log) || exit 1; \
+	    grep -q "^pin_safe_dbm = " $$log && grep -q "^hold_ns = 200.0" $$log || \
+	        { echo "no 200 ns figures in $$log"; exit 1; }; \
+	    printf "%-8s %-9s " $$corner $$(test $$q = run_low && echo "Q 10" || echo "Q 15"); \
+	    grep "^cascode_m1_vgs \|^step7_pair_v\|^pin_safe_dbm\|^i_rest_ma\|^i_top_ma\|^gate_drift_mv" $$log | \
 	        sed 's/ = /=/' | tr '\n' ' '; echo; \
-	done; done
+	done; done > build/stress_hold/summary.txt
+	@cat build/stress_hold/summary.txt
 
 # Q of ind_q10 from 0.1 to 20 GHz, committed as PNG
 ind_q10_plot:

@@ -150,7 +150,7 @@ S-parameter and noise table. `make test` is the project's test command and what 
 | `make pad_table`       | S11, S21 and K at tt, ss_hot and ff_cold against the RFIN pad               |
 | `make noise_params`    | NFmin, Rn and Zopt at 5.725, 5.825 and 5.925 GHz at every corner            |
 | `make plots_corners`   | S-parameters and NF at ss_hot, doc/plots                                    |
-| `make stress_hold_q15` | the stress bench at Q 15 with the 0 dBm step held 200 ns, at every corner   |
+| `make stress_hold`     | the stress bench with the 0 dBm step held 200 ns at Q 10 and Q 15, at every corner |
 | `make ft_extracted`    | gate resistance and fT of the M1 array: schematic, merged and finger by finger |
 | `make model_sweep`     | compression and two-tone sweep of the model at tt, from -40 to 0 dBm          |
 | `make touchstone`      | one Touchstone file per corner from the rf bench, with the noise parameters, build/touchstone/lna_CORNER.s2p |
