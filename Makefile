@@ -363,7 +363,7 @@ stress_hold: $(EXTRACTED)
 	    log=$$(ls $(STRESS_RUN)/$${corner}_$${q}*_t_hold_200n/post.log) || exit 1; \
 	    grep -q "^pin_safe_dbm = " $$log && grep -q "^hold_ns = 200.0" $$log || \
 	        { echo "no 200 ns figures in $$log"; exit 1; }; \
-	    printf "%-8s %-9s " $$corner $$(test $$q = run_low && echo "Q 10" || echo "Q 15"); \
+	    printf "%-8s %-6s " $$corner "$$(test $$q = run_low && echo "Q 10" || echo "Q 15")"; \
 	    grep "^cascode_m1_vgs \|^step7_pair_v\|^pin_safe_dbm\|^i_rest_ma\|^i_top_ma\|^gate_drift_mv" $$log | \
 	        sed 's/ = /=/' | tr '\n' ' '; echo; \
 	done; done > build/stress_hold/summary.txt

@@ -24,7 +24,8 @@
 * Hold of the top level. The gate feed (RB from VB and the gate's
 * capacitance) settles with about 60 ns, so any bias drift under the tone
 * needs over three time constants to show. The -3 dBm step gets 4 ns like
-* the others: holding it too doubled the EN high run.
+* the others: holding it too doubled the EN high run. CI's rows hold 20 ns,
+* and make stress_hold runs this default as a record.
 .param t_hold = 200n
 
 * Length of the EN low run. With EN low the gate feed is off and MC holds G

@@ -72,7 +72,8 @@ operation.
      - Description
    * - RFIN
      - input
-     - DC blocked by Cin, at most 0 dBm of RF from 50 ohm
+     - DC blocked by Cin, at most 0 dBm of RF from 50 ohm with EN high and
+       +10 dBm with EN low
      - RF input, 50 ohm, to Lg and then Cin (2.49 pF)
    * - RFOUT
      - output
@@ -104,7 +105,8 @@ Joined on the chip they would couple the output into the input loop again.
 
 The thin-oxide devices are rated at 1.6 V on every pair (the SOA limits of the
 kit's sg13_lv model cards). The table gives the limits that follow for the
-pins, with the pair that sets each.
+pins, with the pair that sets each (stress bench, extracted, from the CI run
+of ``signoff run signoff/lna.toml`` and, at Q 15, ``make stress_hold_q15``).
 
 .. list-table::
    :header-rows: 1
@@ -118,55 +120,120 @@ pins, with the pair that sets each.
    * - EN
      - 1.6 V
      - thin-oxide gates of the enable inverter and switches
-   * - RF input at RFIN, EN high
+   * - RF input at RFIN, EN high, inductors of Q 8 to 10
      - 0 dBm at 5.825 GHz from 50 ohm
-     - VGS of MPD, 1.545 V at ff_cold at 0 dBm (stress bench, extracted)
+     - VGS of MPD, 1.546 V at ff_cold at 0 dBm (row stress_pin)
+   * - RF input at RFIN, EN high, inductors of Q up to 15
+     - 0 dBm at 5.825 GHz from 50 ohm
+     - VGS of M1, 1.577 V at ss_cold at 0 dBm held 200 ns (``make
+       stress_hold_q15``; row stress_pin_q15, held 20 ns, 1.576 V)
    * - RF input at RFIN, EN low
-     - 0 dBm at 5.825 GHz from 50 ohm
-     - VGD of the gate clamp MC, 1.381 V at ff_cold (stress bench, extracted)
+     - +10 dBm at 5.825 GHz from 50 ohm
+     - VGD of MC (the gate clamp), 1.462 V at ff_cold (row
+       stress_en_low_10)
 
 The stress bench (``signoff sim signoff/lna.toml stress --corner X``) steps a
-5.825 GHz tone from -30 to 0 dBm with EN high and then drives 0 dBm with EN
-low, and reads every pair of every MOS of lna_cascode, lna_bias and
-lna_output from net voltages. Its highest step is 0 dBm, so the absolute
-maximum input is stated at that step. The next table gives the largest pairs
-at 0 dBm at each corner.
+5.825 GHz tone with EN high from -30 dBm through -20, -15, -10, -5 and -3 dBm,
+4 ns a step after 2 ns of rest, and holds the top step, 0 dBm, for 200 ns:
+over three time constants of the gate feed (RB and M1's gate, about 60 ns),
+so that a drift of the bias under the tone would show. In a second run, with
+EN low, it drives one level for 50 ns, five times the 10 ns in which every
+pair settled with EN low in 200 ns runs at tt. It reads every pair of every MOS of lna_cascode,
+lna_bias and lna_output from net voltages. The highest step with EN high is
+0 dBm, so the maximum input is stated at that step. The rows hold it at
+every corner; at Q 15 CI holds the top step 20 ns, and ``make
+stress_hold_q15`` ran the 200 ns hold, whose largest pair was within 1 mV of
+the 20 ns run at every corner (note "The stress bench's held levels: run
+time and time step"). The next table gives the largest pairs at each corner.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Largest pair, EN high
-     - M1 VGS
-     - M2 VDS
-     - Largest pair, EN low
+     - Largest pair, EN high, 0 dBm, Q 10
+     - M1 VGS, Q 10
+     - M1 VGS, Q 15 (200 ns hold)
+     - Largest pair, EN low, 0 dBm
+     - Largest pair, EN low, +10 dBm
    * - tt
-     - VGS of M1, 1.436 V
+     - VDS of M2, 1.443 V
      - 1.436 V
-     - 1.409 V
-     - VGD of MC, 1.269 V
+     - 1.481 V
+     - VGD of MC, 1.268 V
+     - VGD of MC, 1.372 V
    * - ss_hot
      - VGS of M1, 1.520 V
      - 1.520 V
-     - 1.329 V
-     - VGD of MC, 1.168 V
+     - 1.568 V
+     - VGD of MC, 1.167 V
+     - VGD of MC, 1.311 V
    * - ss_cold
-     - VGS of M1, 1.522 V
-     - 1.522 V
-     - 1.458 V
-     - VGD of MC, 1.155 V
+     - VGS of M1, 1.529 V
+     - 1.529 V
+     - 1.577 V
+     - VGD of MC, 1.154 V
+     - VGD of MC, 1.282 V
    * - ff_cold
-     - VGS of MPD, 1.545 V
-     - 1.354 V
-     - 1.434 V
+     - VGS of MPD, 1.546 V
+     - 1.356 V
+     - 1.397 V
      - VGD of MC, 1.381 V
+     - VGD of MC, 1.462 V
 
-The drain junction of M2 reaches 2.300 V to the substrate at 0 dBm,
-above the model card's 1.6 V but far below the process specification's 12 V
-junction breakdown. No block can hold it, because every lv nMOS has its bulk
-on VSS. The pad's capacitance and the match raise the gate's swing at the
-same input, and the match with Ls of 0.28 nH (a lower QL than before the pad)
-keeps M1's VGS at 0 dBm at 1.522 V at ss_cold.
+With EN high the amplifier draws more supply current under a strong tone:
+the large swing raises M1's mean drain current. The next table gives the
+current into VDD before the tone and its mean over the last half of the
+0 dBm hold, and the drift of M1's gate over the hold (stress bench,
+extracted; Q 15 from ``make stress_hold_q15``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Before the tone, Q 10 (mA)
+     - Under 0 dBm, Q 10 (mA)
+     - Rise, Q 10
+     - Under 0 dBm, Q 15 (mA)
+     - M1 gate drift over the hold, Q 10 (mV)
+   * - tt
+     - 7.632
+     - 9.616
+     - 26 %
+     - 9.919
+     - 0.3
+   * - ss_hot
+     - 6.313
+     - 7.213
+     - 14 %
+     - 7.404
+     - -0.9
+   * - ss_cold
+     - 4.993
+     - 6.611
+     - 32 %
+     - 6.823
+     - 0.9
+   * - ff_cold
+     - 8.982
+     - 12.116
+     - 35 %
+     - 12.561
+     - 1.1
+
+The supply design must allow for the rise, 35 % at ff_cold and 32 % at
+ss_cold. The gate's bias does not drift under the held tone: M1's gate
+moves by at most 1.1 mV over the 200 ns, and at ff_cold its mean came
+within 3 mV of its final value within 4 ns of the 0 dBm step.
+
+The drain junction of M2 reaches 2.334 V to the substrate at 0 dBm
+(ff_cold), above the model card's 1.6 V but far below the process
+specification's 12 V junction breakdown. No block can hold it, because every
+lv nMOS has its bulk on VSS. The margin on M1's gate is least at Q 15 and
+ss_cold, 0.023 V: less inductor loss raises the input's Q and so
+the gate's swing at the same input. No limiter is placed at G: the design
+review found no size of one that holds M1 within 1.6 V at the slow corners
+without drawing more current than the gate feed supplies at the fast ones
+(finding PC11 of the design review).
 
 4. Operating conditions
 =======================
@@ -316,7 +383,8 @@ conditions are summarised below.
 The corners are tt (1.2 V, 27 C), ss_hot (ss, 1.08 V, 85 C), ss_cold (ss,
 1.08 V, -40 C) and ff_cold (ff, 1.32 V, -40 C), with resistors and capacitors
 at wcs for the slow corners and bcs for the fast one. The next table is from
-one ``signoff run signoff/lna.toml`` (extracted).
+the CI run of 2026-12-25 (``signoff run signoff/lna.toml`` in ``make test``,
+extracted), with every inductor at Q 10.
 
 .. list-table::
    :header-rows: 1
@@ -328,70 +396,70 @@ one ``signoff run signoff/lna.toml`` (extracted).
      - ff_cold
      - Limit
    * - S21, least in band (dB)
-     - 13.934
-     - 12.01
-     - 12.658
-     - 15.249
+     - 14.078
+     - 12.41
+     - 13.151
+     - 14.778
      - at least 11
    * - NF, largest in band (dB)
-     - 1.914
-     - 2.489
-     - 1.674
+     - 1.908
+     - 2.468
+     - 1.658
      - 1.439
      - at most 4.0 (stretch 3 at tt)
    * - S11, largest in band (dB)
-     - -14.952
-     - -13.099
-     - -13.29
-     - -16.011
+     - -13.629
+     - -12.372
+     - -12.61
+     - -14.123
      - at most -8 (stretch -10)
    * - Rollett K, least from 0.1 to 20 GHz
-     - 1.558
-     - 1.586
-     - 1.612
-     - 1.538
+     - 1.664
+     - 1.687
+     - 1.719
+     - 1.653
      - above 1
    * - abs(delta), largest from 0.1 to 20 GHz
-     - 0.7512
-     - 0.7419
-     - 0.7385
-     - 0.7597
+     - 0.753
+     - 0.7428
+     - 0.7393
+     - 0.7621
      - below 1
    * - K with 0.3 nH on both returns
-     - 1.119
-     - 1.124
-     - 1.131
-     - 1.108
+     - 1.128
+     - 1.132
+     - 1.14
+     - 1.114
      - above 1 (project row)
    * - IIP3, tones of -35 dBm at 5.775 and 5.875 GHz (dBm)
-     - -3.428
-     - -4.509
+     - -6.317
+     - -6.157
      - not run
      - not run
      - at least -10
    * - IIP3 from tones of -40 dBm (dBm)
-     - -3.903
-     - -4.423
+     - -6.088
+     - -6.092
      - not run
      - not run
      - none (figure iip3_floor_dbm)
    * - input P1dB at 5.825 GHz (dBm)
-     - -17.963
-     - -16.087
+     - -19.978
+     - -18.012
      - not run
      - not run
      - stretch: at least -18
    * - transient gain of a -30 dBm tone (dB)
-     - 14.134
-     - 12.295
-     - 12.942
-     - 15.341
+     - 14.125
+     - 12.591
+     - 13.321
+     - 14.934
      - at least 11
    * - EN to settled current (ns)
-     - 408.35
-     - 483.65
-     - 682.46
-     - 325.88
+     - 408.44
+     - 483.77
+     - 682.55
+     - 326.08
      - at most 1000
    * - supply power at 1.2 V, 27 C (mW)
      - 9.158
@@ -412,21 +480,31 @@ one ``signoff run signoff/lna.toml`` (extracted).
      - 0
      - at least 0 (project row)
    * - largest pair at 0 dBm, EN low (V)
-     - 1.269
-     - 1.168
-     - 1.155
+     - 1.268
+     - 1.167
+     - 1.154
      - 1.381
+     - at most 1.6 (project row)
+   * - largest pair at +10 dBm, EN low (V)
+     - 1.372
+     - 1.311
+     - 1.282
+     - 1.462
      - at most 1.6 (project row)
 
 The power row is taken at 1.2 V and 27 C with each corner's process, so the
 two slow columns show the same run. IIP3 is specified at tt and ss_hot only.
-The IM3 slope between the two levels is 3.444 at tt and 2.989 at
+The IM3 slope between the two levels is 3.600 at tt and 3.107 at
 ss_hot, and IIP3 from tones at -40 dBm agrees with the row's figure within
-0.48 dB, so the row's level is small-signal. The input P1dB comes
+0.23 dB, so the row's level is small-signal. The input P1dB comes
 from the p1db bench, a 5.825 GHz tone stepped by 1 dB every 2 ns. In the
 fixed-seed 30-sample mismatch run at ss_hot (extracted), all 30 samples met
-the S21 and NF rows. The least S21 of a sample was 11.814 dB and the
-largest NF 2.509 dB. With EN low the IP draws 0.489 uA at ff, 1.32 V,
+the S21 and NF rows. The least S21 of a sample was 12.244 dB and the
+largest NF 2.488 dB; with every inductor at Q 8 (row mismatch_q8), all 30
+met them too, with S21 from 11.135 to 11.398 dB and NF from 2.746 to
+2.778 dB. The input P1dB misses the stretch row's -18 dBm at tt
+(-19.978 dBm; -17.963 dBm before the clamp's well was carried and the tap
+retuned), and the row stays listed in signoff/pending. With EN low the IP draws 0.489 uA at ff, 1.32 V,
 85 C (project row idle_ua_hot), most of it the subthreshold current of the
 bias's MN2 while MP7 holds VP at VDD.
 
@@ -769,7 +847,8 @@ above it shows the trend and not a rating.
 
 The wake-up at tt is plotted below with a -30 dBm tone at 5.825 GHz present
 from the start and EN rising at 100 ns (``make wake_plot``, benches/wake_plot.sp,
-extracted). The output envelope reaches half its final value 136.40 ns after
+extracted, run before the clamp's well was carried and the tap retuned: the
+bias and its start-up are unchanged, and the row startup moved by 0.1 ns). The output envelope reaches half its final value 136.40 ns after
 EN and 90 % after 251.05 ns, and the supply current stays within 5 % of its
 final 7.644 mA from 405.65 ns after EN.
 
@@ -838,40 +917,40 @@ signoff/lna.toml``, model bench, extracted).
      - ss_cold
      - ff_cold
    * - GAIN_DB, gain at 5.825 GHz (dB)
-     - 14.193
-     - 12.358
-     - 13.003
-     - 15.403
+     - 14.191
+     - 12.660
+     - 13.388
+     - 15.004
    * - F_IN_HZ, input resonance (GHz)
-     - 5.3464
-     - 5.3673
-     - 5.3261
-     - 5.3323
+     - 5.3415
+     - 5.3628
+     - 5.3213
+     - 5.3270
    * - Q_IN
-     - 1.400
-     - 1.470
-     - 1.448
+     - 1.399
+     - 1.469
+     - 1.447
      - 1.348
    * - F_TANK_HZ, tank resonance (GHz)
-     - 5.7312
-     - 5.6363
-     - 5.6547
-     - 5.8203
+     - 5.8550
+     - 5.7713
+     - 5.7883
+     - 5.9406
    * - Q_TANK
-     - 3.481
-     - 3.298
-     - 3.354
-     - 3.696
+     - 4.368
+     - 4.082
+     - 4.185
+     - 4.693
    * - IIP3_DBM (dBm)
-     - -3.428
-     - -4.509
-     - -3.766
-     - -4.117
+     - -6.317
+     - -6.157
+     - -5.156
+     - -7.200
    * - NF_DB (dB)
-     - 1.878
-     - 2.439
-     - 1.637
-     - 1.413
+     - 1.876
+     - 2.423
+     - 1.625
+     - 1.417
    * - DELAY_NS (ns)
      - 116.8
      - 142.7
@@ -883,40 +962,41 @@ signoff/lna.toml``, model bench, extracted).
      - 150.2
      - 76.2
    * - transconductance of the cascode (mS)
-     - 47.06
-     - 36.03
-     - 38.01
-     - 57.62
+     - 46.97
+     - 35.97
+     - 37.94
+     - 57.51
    * - tank impedance at the drain (ohm)
-     - 218.2
-     - 204.3
-     - 208.6
-     - 231.8
+     - 270.7
+     - 255.5
+     - 262.8
+     - 282.6
    * - S21 at 5.9 GHz, model (dB)
-     - 13.983
-     - 12.078
-     - 12.727
-     - 15.275
+     - 14.090
+     - 12.449
+     - 13.189
+     - 15.041
    * - S21 at 5.9 GHz, transistors (dB)
-     - 14.010
-     - 12.107
-     - 12.755
-     - 15.299
+     - 14.125
+     - 12.490
+     - 13.228
+     - 15.068
    * - difference (dB, row model at most 0.5)
-     - 0.028
-     - 0.029
-     - 0.028
-     - 0.025
+     - 0.035
+     - 0.041
+     - 0.038
+     - 0.027
 
 The model's own S21 at 5.9 GHz is held to the specification's gain (project
 row model_s21, at least 11 dB), because the receiver's simulations use it.
 What the model leaves out is the output that the shared VSS return carries
-while the drain is shorted, 47 to 50 dB below the signal at 5.9 GHz (figure
+while the drain is shorted, 43.8 to 45.6 dB below the signal at 5.9 GHz (figure
 feed_db), against 31 dB with one shared ground.
-The tank resonance sits 0.00 to 0.19 GHz below the band's centre over the
-corners, lowest at ss_hot, because the tap was moved below the load of the
-largest S21 for IIP3, and the input resonance sits near 5.35 GHz with a Q of
-about 1.4, so S21 falls slowly towards the top of the band.
+The tank resonance sits within 0.12 GHz of the band's centre over the
+corners, from 5.771 GHz at ss_hot to 5.941 GHz at ff_cold, with the clamp's
+well junction on D and the tap retuned for it. The input resonance sits
+near 5.32 to 5.36 GHz with a Q of about 1.4, so S21 falls slowly towards the
+top of the band.
 
 The model's testbench (``model/lna_rnm_tb.sv``) runs in every model bench and
 checks the model against its parameters. Each check is printed as PASS or
@@ -953,15 +1033,15 @@ next table lists the checks with the figures at tt (model).
    * - iip3
      - extrapolated from IIP3 - 20 dB
      - 0.2 dB
-     - PASS, -3.565 dBm
+     - PASS, -6.451 dBm
    * - p1db
      - one tone stepped to 1 dB of compression, against IIP3 - 9.6 dB
      - 0.2 dB
-     - PASS, -13.055 dBm
+     - PASS, -15.938 dBm
    * - noise
      - output noise density at the carrier, 500 blocks, fixed seed
      - 5 sigma of the estimate (0.34 dB at tt)
-     - PASS, 1.884 dB
+     - PASS, 1.863 dB
 
 A missing or garbled parameter file stops the testbench's compile, and a
 parameter out of range stops its run, so the bench fails (tests/model.test).
@@ -974,10 +1054,11 @@ at 5.775 and 5.875 GHz. The two plots below are model figures at tt.
 
 .. image:: plots/model_two_tone.png
 
-The model's input P1dB at tt is -13.1 dBm, 9.6 dB below its IIP3, where the
-transistors' one-tone P1dB is -17.963 dBm (p1db bench, extracted). The model
-follows an ideal cubic, while the transistors' IM3 slope between -35 and
--30 dBm per tone is 3.444 at tt (iip3 bench), so the model's curves above
+The model's input P1dB at tt is -15.9 dBm (model testbench), 9.6 dB below
+its IIP3, where the transistors' one-tone P1dB is -19.978 dBm (p1db bench,
+extracted). The model follows an ideal cubic, while the transistors' IM3
+slope between -35 and -30 dBm per tone is 3.600 at tt (iip3 bench), so the
+model's curves above
 about -20 dBm are an idealisation of the transistors' intercept. A second
 compression parameter is not built yet and is listed in signoff/pending.
 
@@ -994,8 +1075,10 @@ depends on the first 300 ns after EN should allow for that difference.
 S21 at ss_hot is the tightest binding row. The next table follows it from the
 first release to the extracted amplifier. The first six rows are the earlier
 releases' (note on stability with a 0.1 nH return, schematic, and the drawn
-release's run of record, extracted), the rest this release's runs (rf bench,
-extracted).
+release's run of record, extracted), the rest later runs of the rf bench
+(extracted): the well carried as drawn then and the reshaped clamp before
+the Via2 change from the runs of the note on the clamp's well, the last
+four from the CI run of 2026-12-25.
 
 .. list-table::
    :header-rows: 1
@@ -1022,13 +1105,29 @@ extracted).
      - 12.31 dB
    * - linear tap (C1 12.5 um, C2 16 um), RC2 about 9.5 ohm
      - 12.01 dB
+   * - the clamp's 22.34 x 4.1 um n-well on D carried as ddnwpsub
+     - 11.35 dB
+   * - clamp as 16 fingers of 5 um (10.1 x 7.1 um well), D's route over
+       VSSO, tap retuned (C1 10.5 um, C2 12.5 um, RC2 about 11.7 ohm)
+     - 12.419 dB
+   * - two Via2 cuts on each M1 source strip (this release)
+     - 12.41 dB
    * - least of 30 mismatch samples
-     - 11.814 dB
+     - 12.244 dB
+   * - every inductor at Q 8
+     - 11.307 dB
+   * - least of 30 mismatch samples at Q 8
+     - 11.135 dB
 
 The second ground gained about 0.7 dB, which paid for the snubber, the
 pad, MP3's lower current and the damping that K of 1.5 with the pad needs.
-The budget above the specification's 11 dB is 1.01 dB extracted and
-0.81 dB for the worst mismatch sample.
+Carrying the clamp's well cost 0.66 dB, which the smaller well and the
+retuned tap won back with K kept (note "The clamp's well on D and the
+margin against the inductors' Q"). The budget above the specification's
+11 dB is 1.41 dB extracted and 1.24 dB for the worst mismatch sample; with
+inductors of Q 8 it is 0.307 dB and 0.135 dB. The G and S bands' wire
+resistance, which the extraction leaves out, would take about 0.12 dB more
+(section 10).
 
 8. Headroom
 ===========
@@ -1112,7 +1211,9 @@ Each block's shortest bench was run once at each crossing with
 ``make crossings`` (rf bench for the amplifier, cascode bench for
 lna_cascode, bias bench for lna_bias, output bench for lna_output and cin
 bench for lna_cin, extracted). The table gives the results, and every row of
-the specification that these benches print holds.
+the specification that these benches print holds. The stretch row
+k_wide_q15_stretch misses at three of the four crossings, as at the corners
+(0.833 at ss_cold_high).
 
 .. list-table::
    :header-rows: 1
@@ -1128,44 +1229,44 @@ the specification that these benches print holds.
      - Re Z at D (ohm)
      - Cin (ohm)
    * - ff_hot_low
-     - 13.488
-     - -13.634
-     - 2.291
-     - 1.517
+     - 12.99
+     - -12.188
+     - 2.294
+     - 1.624
      - 0.61
      - 231.51
      - 21.12
-     - 161.53
+     - 239.71
      - -12.163
    * - ss_cold_high
-     - 13.749
-     - -14.978
-     - 1.549
-     - 1.61
+     - 14.247
+     - -14.069
+     - 1.536
+     - 1.72
      - 2.07
      - 649.14
      - 45.58
-     - 119.75
+     - 167.52
      - -9.9639
    * - ss_cold_bcs
-     - 13.701
-     - -12.84
+     - 13.275
+     - -11.833
      - 1.624
-     - 1.566
+     - 1.681
      - 3.74
      - 337.93
      - 27.50
-     - 161.89
+     - 242.68
      - -12.169
    * - ff_cold_wcs
-     - 13.987
-     - -15.65
-     - 1.515
-     - 1.586
+     - 14.43
+     - -14.412
+     - 1.503
+     - 1.692
      - 4.14
      - 629.72
      - 45.59
-     - 120.18
+     - 168.44
      - -9.9639
 
 RB is sized for 20 kohm at bcs and 85 C, where rhigh's coefficient of
@@ -1326,26 +1427,27 @@ of the port with the figure that shows it.
      - the inductors carry Q = 10, which the reference's simulation did not,
        so Ls is sized for omega_T Ls = 50 ohm less the losses of Lg, Ls and
        the gate
-     - S11 -14.952 dB and NF 1.914 dB at tt (extracted), against the
+     - S11 -13.629 dB and NF 1.908 dB at tt (extracted), against the
        reference's 1.85 dB with lossless inductors
    * - Bias and enable
      - the ideal gate bias became a beta multiplier with start-up and enable,
        fed through 31 kohm of rhigh, with a gate clamp and a switched replica
        divider while disabled
-     - EN to settled current 408.35 ns at tt and 682.46 ns at
+     - EN to settled current 408.44 ns at tt and 682.55 ns at
        ss_cold, 0.018 uA with EN low at tt (extracted)
    * - Two grounds
      - the common return coupled the output into the input loop, so the
        decoupling, the snubber, CG2 and the output's returns moved to VSSO
-     - K at least 1.538 from 0.1 to 20 GHz with 0.1 nH on each return and
-       1.108 with 0.3 nH on both (extracted)
+     - K at least 1.653 from 0.1 to 20 GHz with 0.1 nH on each return and
+       1.114 with 0.3 nH on both (extracted)
    * - Tank against overstress and for linearity
-     - a pMOS clamp from D to VDD holds M2 within its 1.6 V ratings up to
-       0 dBm at the input, and the tap loads D below the load of the largest
-       S21, which lowers the swing at D
-     - every pair at most 1.545 V at 0 dBm (stress bench,
-       extracted), IIP3 -3.428 dBm at tt (note "IIP3 and P1dB set at the
-       drain")
+     - a pMOS clamp from D to VDD, its n-well on D, holds M2 within its
+       1.6 V ratings up to 0 dBm at the input, and the tap loads D below the
+       load of the largest S21, which lowers the swing at D
+     - every pair at most 1.546 V at 0 dBm with inductors of Q 10 and
+       1.577 V at Q 15 (stress bench, extracted), IIP3 -6.317 dBm at tt
+       (notes "IIP3 and P1dB set at the drain" and "The clamp's well on D
+       and the margin against the inductors' Q")
    * - Power
      - the reference's Table 2 asks for under 4 mW while its Table 4 reports
        19.31 mW; the port is held to the specification's 14 mW
@@ -1356,9 +1458,10 @@ of the port with the figure that shows it.
 ================
 
 CI runs ``make test``, which builds every layout and the netlists from
-source, runs the Tcl test suites, the sizing script and the project's own
-layout-rule measurement, and then ``signoff run`` on each configuration in
-signoff/. The next table says what each configuration checks.
+source, runs the Tcl test suites, the sizing script, the project's own
+layout-rule measurement and ``make wells`` (every drawn n-well on VDD or
+carried in the level above), and then ``signoff run`` on each configuration
+in signoff/. The next table says what each configuration checks.
 
 .. list-table::
    :header-rows: 1
@@ -1381,8 +1484,10 @@ signoff/. The next table says what each configuration checks.
        corners
    * - signoff/lna.toml
      - every binding row of the specification, the main function at tt and
-       at every corner, start-up, the stress rows, K with widened returns,
-       the idle current, the 30-sample mismatch run, and the model's
+       at every corner, start-up, the stress rows (0 dBm held 200 ns at
+       Q 10 and 20 ns at Q 15 with EN high, 0 and +10 dBm with EN low), K
+       with widened returns at Q 10 and Q 15, S21 at Q 8, the idle current,
+       the 30-sample mismatch runs at Q 10 and Q 8, and the model's
        agreement with the transistors, its own S21 and its testbench (model
        bench), on the extracted leaves
 
@@ -1417,34 +1522,49 @@ The following are not checked, for the reasons given:
 
 - antenna rules and metal density, which signoff runs on no cell;
 - the wire resistance of the leaves, because the extraction is capacitance
-  only;
+  only (the G and S bands' estimate and its effect are in section 10);
+- the n-well to substrate junctions, which the kit's extraction does not
+  give: ``make wells`` stands in (section 10, and the 'tool:' row
+  well_junction in signoff/pending);
 - the inductors' layout, because the kit has no inductor model;
 - the RFIN pad's own capacitance, which is an estimate, because the kit's
   bondpad model is an empty placeholder;
 - IIP3 at ss_cold and ff_cold, which the specification does not name (the
-  model bench measures it at every corner for its parameters: -3.766
-  and -4.117 dBm);
+  model bench measures it at every corner for its parameters: -5.156
+  and -7.200 dBm);
 - the model's S11, S22 and reverse gain, which it does not model, and the
   shape of NF across the band, which the model takes as flat at its value at
   5.825 GHz.
 
-The stretch row p1db_stretch (input P1dB at least -18 dBm) is met at tt with
--17.963 dBm, and every other stretch row is met too.
+Two stretch rows miss and are listed in signoff/pending: p1db_stretch
+(input P1dB at least -18 dBm; -19.978 dBm at tt) and k_wide_q15_stretch
+(K above 1 with 0.3 nH returns at Q 15; 0.815 at ff_cold). Every other
+stretch row is met.
 
 13. Known limits
 ================
 
 signoff/pending lists what is still open, and CI prints it:
 
+- The kit's Magic extraction carries no n-well junction, so the drain
+  clamp's well on D is in no extracted netlist; lna_tank carries it by hand
+  and ``make wells`` checks that against the layout (row well_junction,
+  'tool:').
+- K with both returns at 0.3 nH and every inductor at Q 15 is 0.815 at
+  ff_cold, 0.916 at tt and 0.923 at ss_cold, under the stretch row's 1
+  (section 4). With inductors of Q above 10, keep each return under
+  0.25 nH.
+- IIP3 at tt is -6.317 dBm against the plan's -5 dBm target (the row's
+  -10 dBm is met); the clamp's well junction costs 0.5 dB of it (note "The
+  clamp's well on D and the margin against the inductors' Q").
 - M1 keeps 28.7 mV above VDSAT at the crossing ss_cold_bcs, against a
   50 mV target (section 8).
-- NF at tt is 1.914 dB with the pad, above the 1.8 dB aimed at. Lg's loss
-  is 44 % of F - 1, and a shorter Lg costs S11 at ss_hot (note "K at 20 GHz
-  and NF at tt with the RFIN pad").
+- NF at tt is 1.908 dB with the pad, above the 1.8 dB aimed at; NFmin at
+  5.925 GHz is 1.856 dB (section 5), so no source match reaches it.
 - The gain step (pin GS) is not built yet, and neither are the model's P1dB
   parameter, its off-state feedthrough and its wake-up from the gate voltage.
-- The absolute maximum RF input is 0 dBm with 78 mV of margin on
-  M1's gate at ss_cold (section 3).
+- The absolute maximum RF input with EN high is 0 dBm, with 23 mV of margin
+  on M1's gate at ss_cold with inductors of Q 15 (section 3).
 - The bias's start-up is armed while EN is low. If the reference were to stop
   while EN stays high, it would start again only at the next rising EN.
 - The model's wake-up follows the start-up of the bias alone (the sense

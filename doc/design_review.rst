@@ -417,13 +417,16 @@ it now.
      - serious
      - No limiter at G (PC11). The stress bench holds its top level 200 ns,
        over three time constants of the gate feed, and runs EN low for
-       50 ns, in which every pair settled in 200 ns runs at tt; it runs at
-       Q 15, rates +10 dBm
-       with EN low, and prints the supply current before the tone and under
-       the top level.
+       50 ns, in which every pair settled in 200 ns runs at tt. It runs at
+       Q 15, rates +10 dBm with EN low, and prints the supply current before
+       the tone and under the top level. CI's rows hold 20 ns, which gave
+       the same largest pair as the 200 ns hold within 1 mV at Q 15 at every
+       corner; the 200 ns hold is a record (note "The stress bench's held
+       levels: run time and time step").
      - rows stress_pin, stress_pin_q15, stress_en_low and stress_en_low_10
-       at every corner (stress bench, extracted); tests/stress.test, with
-       the cases stress_short_hold and stress_short_low refused.
+       at every corner (stress bench, extracted); ``make stress_hold``;
+       tests/stress.test, with the cases stress_short_hold and
+       stress_short_low refused.
    * - RV20
      - The least K sat at the sweep's last point, 20 GHz.
      - minor

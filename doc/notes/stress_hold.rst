@@ -40,10 +40,14 @@ Fix
      4 ns of the 0 dBm step (ff_cold, Q 10: 0.5075 V over 4 to 24 ns after
      the step, 0.5097 V over the last 20 ns), and the post script's drift
      figure was at most 1.5 mV at every corner at Q 10 and at tt and ss_hot
-     at Q 15. So the row
-     stress_pin holds 200 ns at every corner, and stress_pin_q15 holds 20 ns
-     in CI. ``make stress_hold_q15`` runs both holds at Q 15 at every
-     corner: the largest pair of the 200 ns hold was within 1 mV of the
-     20 ns one at each (1.481, 1.568, 1.577 and 1.561 V at tt, ss_hot,
-     ss_cold and ff_cold), and the supply current under the tone within
-     0.02 mA (datasheet, section 3).
+     at Q 15. At Q 15 a 20 ns hold gave the same largest pair as the 200 ns
+     one within 1 mV at every corner (1.481, 1.568, 1.577 and 1.561 V at tt,
+     ss_hot, ss_cold and ff_cold) and the same supply current within
+     0.02 mA.
+   - With stress_pin held 200 ns at every corner (stress_pin_q15 at 20 ns),
+     one CI run took 3049 s, 2048 s of it in the LNA's spec check, whose
+     last runs were those 200 ns holds (CI run of 2026-12-25 on a clean
+     clone). So the rows stress_pin and
+     stress_pin_q15 hold 20 ns in CI, the bench's default stays 200 ns, and
+     ``make stress_hold`` runs the 200 ns hold at Q 10 and Q 15 at every
+     corner as a record (datasheet, section 3).

@@ -47,30 +47,41 @@ kit's ddnwpsub, and `make wells` checks it against the layout. Every bench place
 ## Results
 
 The table gives each row of the specification and the project's own rows at
-tt (1.2 V, 27 C) with its limit, from one `signoff run signoff/lna.toml` of
-`make test`, with every drawn leaf from its layout's extraction. The
+tt (1.2 V, 27 C) with its limit, from the CI run of 2026-12-25 (`signoff run
+signoff/lna.toml` in `make test`), with every drawn leaf from its layout's
+extraction and every inductor at Q 10 unless the row names another. The
 datasheet, `doc/datasheet.rst`, gives every corner.
 
 | Figure                                  | tt value (extracted) | Limit               |
 |-----------------------------------------|---------------------:|---------------------|
-| S21, least in band                      | 13.934 dB            | at least 11 dB      |
-| S11, largest in band                    | -14.952 dB           | at most -8 dB       |
-| NF, largest in band                     | 1.914 dB             | at most 4.0 dB      |
-| Rollett K, 0.1 to 20 GHz                | 1.558                | above 1             |
-| K with 0.3 nH on both returns           | 1.119                | above 1 (project)   |
-| \|delta\|, 0.1 to 20 GHz                | 0.7512               | below 1             |
-| IIP3, 5.775 and 5.875 GHz               | -3.428 dBm           | at least -10 dBm    |
-| Input P1dB, 5.825 GHz                   | -17.963 dBm          | stretch: -18 dBm    |
-| Transient gain at 5.825 GHz             | 14.134 dB            | at least 11 dB      |
+| S21, least in band                      | 14.078 dB            | at least 11 dB      |
+| S11, largest in band                    | -13.629 dB           | at most -8 dB       |
+| NF, largest in band                     | 1.908 dB             | at most 4.0 dB      |
+| Rollett K, 0.1 to 20 GHz                | 1.664                | above 1             |
+| \|delta\|, 0.1 to 20 GHz                | 0.753                | below 1             |
+| K with 0.3 nH on both returns           | 1.128                | above 1 (project)   |
+| S21 with every inductor at Q 8          | 12.903 dB            | at least 11 dB (project) |
+| K with every inductor at Q 15           | 1.644                | at least 1.5 (project) |
+| K at Q 15 with 0.25 nH on both returns  | 1.16                 | above 1 (project)   |
+| K at Q 15 with 0.3 nH on both returns   | 0.9163               | stretch: above 1 (missed) |
+| IIP3, 5.775 and 5.875 GHz               | -6.317 dBm           | at least -10 dBm    |
+| Input P1dB, 5.825 GHz                   | -19.978 dBm          | stretch: -18 dBm (missed) |
+| Transient gain at 5.825 GHz             | 14.125 dB            | at least 11 dB      |
 | Enable to settled current               | 408 ns               | at most 1000 ns     |
 | Supply power                            | 9.158 mW             | at most 14 mW       |
 | Supply current with EN low              | 0.018 uA             | at most 1 uA (project) |
-| Model S21 against transistors, 5.9 GHz  | 0.028 dB             | at most 0.5 dB      |
+| Highest safe input, EN high, Q 10 and 15 | 0 dBm               | at least 0 dBm (project) |
+| Largest MOS pair, +10 dBm with EN low   | 1.372 V              | at most 1.6 V (project) |
+| Model S21 against transistors, 5.9 GHz  | 0.035 dB             | at most 0.5 dB      |
 
-The worst corner is ss_hot for S21 (12.01 dB) and NF (2.489 dB), and
-ff_cold for K (1.538). The real-number model agrees with the transistors' S21
-at 5.9 GHz within 0.029 dB at every corner. `signoff/pending` lists what is
-still unmet, and CI prints it.
+The worst corner is ss_hot for S21 (12.41 dB, 11.307 dB at Q 8) and NF
+(2.468 dB), and ff_cold for K (1.653, and 1.114 with 0.3 nH returns). All
+30 fixed-seed mismatch samples at ss_hot meet the gain and noise rows, at
+Q 10 and at Q 8. The real-number model agrees with the transistors' S21 at
+5.9 GHz within 0.041 dB at every corner. The absolute maximum input is
+0 dBm with EN high and +10 dBm with EN low (datasheet, section 3).
+`signoff/pending` lists what is still unmet (among them the two stretch
+rows above and IIP3 against the plan's -5 dBm target), and CI prints it.
 
 ## Real-number model
 
@@ -93,20 +104,20 @@ equations are described in section 6 of the datasheet.
 | `rfout_q` | output    | real  | wave into the 50 ohm load, quadrature part (V)|
 
 The parameters come from block simulations at each corner (model bench of
-`signoff/lna.toml`, extracted leaves). The tt column is below, and the datasheet
-gives every corner.
+`signoff/lna.toml`, extracted leaves, CI run of 2026-12-25). The tt column is
+below, and the datasheet gives every corner.
 
 | Parameter   | tt value   | Meaning                                        |
 |-------------|-----------:|------------------------------------------------|
 | `FC_HZ`     | 5.825e9    | carrier of the envelope                        |
 | `STEP_PS`   | 10         | sample step, sets the noise bandwidth          |
-| `GAIN_DB`   | 14.193     | \|S21\| at the carrier (dB)                    |
-| `F_IN_HZ`   | 5.3464e9   | input resonance, match with M1                 |
-| `Q_IN`      | 1.400      | its Q                                          |
-| `F_TANK_HZ` | 5.7312e9   | drain tank with the cascode attached           |
-| `Q_TANK`    | 3.481      | its Q                                          |
-| `IIP3_DBM`  | -3.428     | input IIP3 (dBm)                               |
-| `NF_DB`     | 1.878      | noise figure at the carrier (dB)               |
+| `GAIN_DB`   | 14.191     | \|S21\| at the carrier (dB)                    |
+| `F_IN_HZ`   | 5.3415e9   | input resonance, match with M1                 |
+| `Q_IN`      | 1.399      | its Q                                          |
+| `F_TANK_HZ` | 5.8550e9   | drain tank with the cascode attached           |
+| `Q_TANK`    | 4.368      | its Q                                          |
+| `IIP3_DBM`  | -6.317     | input IIP3 (dBm)                               |
+| `NF_DB`     | 1.876      | noise figure at the carrier (dB)               |
 | `DELAY_NS`  | 116.8      | EN rising to the start of the gain             |
 | `TAU_NS`    | 95.1       | time constant of the wake-up                   |
 | `SEED`      | 1          | seed of the noise generator                    |
@@ -115,9 +126,9 @@ An instance at tt in a receiver testbench:
 
 ```systemverilog
 lna_rnm #(
-    .GAIN_DB  (14.193),  .F_IN_HZ  (5.3464e9), .Q_IN  (1.400),
-    .F_TANK_HZ(5.7312e9), .Q_TANK  (3.481),
-    .IIP3_DBM (-3.428),  .NF_DB    (1.878),
+    .GAIN_DB  (14.191),  .F_IN_HZ  (5.3415e9), .Q_IN  (1.399),
+    .F_TANK_HZ(5.8550e9), .Q_TANK  (4.368),
+    .IIP3_DBM (-6.317),  .NF_DB    (1.876),
     .DELAY_NS (116.8),   .TAU_NS   (95.1),     .SEED  (7)
 ) lna (
     .rfin_i (antenna_i), .rfin_q (antenna_q), .en (rx_enable),
