@@ -105,8 +105,9 @@ Joined on the chip they would couple the output into the input loop again.
 
 The thin-oxide devices are rated at 1.6 V on every pair (the SOA limits of the
 kit's sg13_lv model cards). The table gives the limits that follow for the
-pins, with the pair that sets each (stress bench, extracted, from the CI run
-of ``signoff run signoff/lna.toml`` and, at Q 15, ``make stress_hold_q15``).
+pins, with the pair that sets each (stress bench, extracted: EN high from
+``make stress_hold`` with the 0 dBm step held 200 ns, EN low from the CI run
+of ``signoff run signoff/lna.toml``).
 
 .. list-table::
    :header-rows: 1
@@ -125,8 +126,7 @@ of ``signoff run signoff/lna.toml`` and, at Q 15, ``make stress_hold_q15``).
      - VGS of MPD, 1.546 V at ff_cold at 0 dBm (row stress_pin)
    * - RF input at RFIN, EN high, inductors of Q up to 15
      - 0 dBm at 5.825 GHz from 50 ohm
-     - VGS of M1, 1.577 V at ss_cold at 0 dBm held 200 ns (``make
-       stress_hold_q15``; row stress_pin_q15, held 20 ns, 1.576 V)
+     - VGS of M1, 1.577 V at ss_cold at 0 dBm (row stress_pin_q15)
    * - RF input at RFIN, EN low
      - +10 dBm at 5.825 GHz from 50 ohm
      - VGD of MC (the gate clamp), 1.462 V at ff_cold (row
@@ -140,11 +140,12 @@ so that a drift of the bias under the tone would show. In a second run, with
 EN low, it drives one level for 50 ns, five times the 10 ns in which every
 pair settled with EN low in 200 ns runs at tt. It reads every pair of every MOS of lna_cascode,
 lna_bias and lna_output from net voltages. The highest step with EN high is
-0 dBm, so the maximum input is stated at that step. The rows hold it at
-every corner; at Q 15 CI holds the top step 20 ns, and ``make
-stress_hold_q15`` ran the 200 ns hold, whose largest pair was within 1 mV of
-the 20 ns run at every corner (note "The stress bench's held levels: run
-time and time step"). The next table gives the largest pairs at each corner.
+0 dBm, so the maximum input is stated at that step. The rows stress_pin and
+stress_pin_q15 hold the top step 20 ns in CI, to keep CI's time, and ``make
+stress_hold`` runs the 200 ns hold at every corner at Q 10 and Q 15 as a
+record: at Q 10 and at Q 15 the 20 ns and 200 ns holds gave the same
+largest pair within 1 mV at every corner (note "The stress bench's held levels: run time and
+time step"). The next table gives the largest pairs at each corner.
 
 .. list-table::
    :header-rows: 1
@@ -183,8 +184,8 @@ time and time step"). The next table gives the largest pairs at each corner.
 With EN high the amplifier draws more supply current under a strong tone:
 the large swing raises M1's mean drain current. The next table gives the
 current into VDD before the tone and its mean over the last half of the
-0 dBm hold, and the drift of M1's gate over the hold (stress bench,
-extracted; Q 15 from ``make stress_hold_q15``).
+0 dBm hold, and the drift of M1's gate over the hold (``make stress_hold``,
+extracted).
 
 .. list-table::
    :header-rows: 1
@@ -1484,15 +1485,16 @@ in signoff/. The next table says what each configuration checks.
        corners
    * - signoff/lna.toml
      - every binding row of the specification, the main function at tt and
-       at every corner, start-up, the stress rows (0 dBm held 200 ns at
-       Q 10 and 20 ns at Q 15 with EN high, 0 and +10 dBm with EN low), K
+       at every corner, start-up, the stress rows (0 dBm held 20 ns at
+       Q 10 and Q 15 with EN high, 0 and +10 dBm with EN low), K
        with widened returns at Q 10 and Q 15, S21 at Q 8, the idle current,
        the 30-sample mismatch runs at Q 10 and Q 8, and the model's
        agreement with the transistors, its own S21 and its testbench (model
        bench), on the extracted leaves
 
-The planted faults and what catches each are listed below, from the same
-runs.
+The planted faults and what catches each are listed below, from the CI run
+of 2026-12-25, which took 2383 s in all (``.ci/run`` on a clean clone, 8
+cores), over the 30 minutes CI aims at (row ci_time in signoff/pending).
 
 .. list-table::
    :header-rows: 1
@@ -1505,12 +1507,12 @@ runs.
      - row s11: -2.078 dB at ff_cold
    * - lg_ls_swapped_model
      - the same slip, aimed at the model
-     - row model_s21: -3.636 dB at ss_hot, because the input stage's block
+     - row model_s21: -2.846 dB at ss_hot, because the input stage's block
        response moves with the match
    * - startup_wrong_node
      - MN3's drain on VN instead of VP, in the schematic and the layout
      - row startup of lna_bias (2100 ns, the run length), row startup
-       (2000 ns at tt) and row function (-20.748 dB at ss_cold) of the LNA
+       (2000 ns at tt) and row function (-19.46 dB at ss_cold) of the LNA
    * - replica_one_finger_fewer
      - the replica MB drawn with two fingers instead of three
      - LVS of lna_cascode

@@ -420,8 +420,8 @@ it now.
        50 ns, in which every pair settled in 200 ns runs at tt. It runs at
        Q 15, rates +10 dBm with EN low, and prints the supply current before
        the tone and under the top level. CI's rows hold 20 ns, which gave
-       the same largest pair as the 200 ns hold within 1 mV at Q 15 at every
-       corner; the 200 ns hold is a record (note "The stress bench's held
+       the same largest pair as the 200 ns hold within 1 mV at Q 10 and Q 15 at
+       every corner; the 200 ns hold is a record (note "The stress bench's held
        levels: run time and time step").
      - rows stress_pin, stress_pin_q15, stress_en_low and stress_en_low_10
        at every corner (stress bench, extracted); ``make stress_hold``;

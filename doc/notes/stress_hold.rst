@@ -50,4 +50,7 @@ Fix
      clone). So the rows stress_pin and
      stress_pin_q15 hold 20 ns in CI, the bench's default stays 200 ns, and
      ``make stress_hold`` runs the 200 ns hold at Q 10 and Q 15 at every
-     corner as a record (datasheet, section 3).
+     corner as a record (datasheet, section 3). At Q 10 the rows' 20 ns
+     holds in the next CI run gave the same largest pair within 1 mV too
+     (1.443, 1.521, 1.528 and 1.547 V against 1.443, 1.520, 1.529 and
+     1.546 V with 200 ns), and the LNA's spec check took 1399 s.

@@ -81,7 +81,8 @@ Q 10 and at Q 8. The real-number model agrees with the transistors' S21 at
 5.9 GHz within 0.041 dB at every corner. The absolute maximum input is
 0 dBm with EN high and +10 dBm with EN low (datasheet, section 3).
 `signoff/pending` lists what is still unmet (among them the two stretch
-rows above and IIP3 against the plan's -5 dBm target), and CI prints it.
+rows above, IIP3 against the plan's -5 dBm target, and CI's time: 2383 s
+against the 30 minutes aimed at), and CI prints it.
 
 ## Real-number model
 
