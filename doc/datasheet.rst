@@ -72,8 +72,10 @@ operation.
      - Description
    * - RFIN
      - input
-     - DC blocked by Cin, at most 0 dBm of RF from 50 ohm with EN high and
-       +10 dBm with EN low
+     - DC blocked by Cin, at most 0 dBm of RF from 50 ohm with EN high at
+       the four corners of section 5 with the tone raised in steps (not at
+       1.32 V with slow or typical transistors: section 3), and +10 dBm with
+       EN low
      - RF input, 50 ohm, to Lg and then Cin (2.49 pF)
    * - RFOUT
      - output
@@ -107,7 +109,12 @@ The thin-oxide devices are rated at 1.6 V on every pair (the SOA limits of the
 kit's sg13_lv model cards). The table gives the limits that follow for the
 pins, with the pair that sets each (stress bench, extracted: EN high from
 ``make stress_hold`` with the 0 dBm step held 200 ns, EN low from the CI run
-of ``signoff run signoff/lna.toml``).
+of ``signoff run signoff/lna.toml``). With EN high the RF input is rated
+at 0 dBm at 5.825 GHz from 50 ohm at the four corners of section 5 only,
+with the tone raised in the stress bench's steps. At 1.32 V with slow or
+typical transistors, a 0 dBm tone that starts at full amplitude takes VDS
+of M2 above 1.6 V, and at Q 15 so does the stepped, held tone at ss,
+1.32 V, -40 C (finding DS1 of the design review).
 
 .. list-table::
    :header-rows: 1
@@ -122,10 +129,12 @@ of ``signoff run signoff/lna.toml``).
      - 1.6 V
      - thin-oxide gates of the enable inverter and switches
    * - RF input at RFIN, EN high, inductors of Q 8 to 10
-     - 0 dBm at 5.825 GHz from 50 ohm
+     - 0 dBm at 5.825 GHz from 50 ohm at the four corners of section 5,
+       with the tone raised in the stress bench's steps
      - VGS of MPD, 1.546 V at ff_cold at 0 dBm (row stress_pin)
    * - RF input at RFIN, EN high, inductors of Q up to 15
-     - 0 dBm at 5.825 GHz from 50 ohm
+     - 0 dBm at 5.825 GHz from 50 ohm at the four corners of section 5,
+       with the tone raised in the stress bench's steps
      - VGS of M1, 1.577 V at ss_cold at 0 dBm (row stress_pin_q15)
    * - RF input at RFIN, EN low
      - +10 dBm at 5.825 GHz from 50 ohm
@@ -368,7 +377,10 @@ conditions are summarised below.
      - -40 to 85 C
    * - VSS and VSSO returns to the board's ground
      - each at most 0.25 nH for inductors of Q 8 to 15, and at most 0.3 nH
-       where Q is at most 10 (VSSO up to 0.5 nH with VSS at 0.1 nH)
+       where Q is at most 10; these limits are set by K alone. The
+       performance tables hold both returns at 0.1 nH, and S21 at ss_hot
+       falls below the specification's 11 dB with VSSO at 0.5 nH (Q 10) and
+       with both returns at 0.25 nH at Q 8
    * - VDD bond wire
      - 0.5 to 2 nH
    * - RFIN pad
@@ -1443,10 +1455,12 @@ of the port with the figure that shows it.
        1.114 with 0.3 nH on both (extracted)
    * - Tank against overstress and for linearity
      - a pMOS clamp from D to VDD, its n-well on D, holds M2 within its
-       1.6 V ratings up to 0 dBm at the input, and the tap loads D below the
-       load of the largest S21, which lowers the swing at D
+       1.6 V ratings up to 0 dBm at the input at the four corners of
+       section 5 (section 3), and the tap loads D below the load of the
+       largest S21, which lowers the swing at D
      - every pair at most 1.546 V at 0 dBm with inductors of Q 10 and
-       1.577 V at Q 15 (stress bench, extracted), IIP3 -6.317 dBm at tt
+       1.577 V at Q 15 (stress bench at the four corners, extracted), IIP3
+       -6.317 dBm at tt
        (notes "IIP3 and P1dB set at the drain" and "The clamp's well on D
        and the margin against the inductors' Q")
    * - Power
@@ -1565,8 +1579,12 @@ signoff/pending lists what is still open, and CI prints it:
   5.925 GHz is 1.856 dB (section 5), so no source match reaches it.
 - The gain step (pin GS) is not built yet, and neither are the model's P1dB
   parameter, its off-state feedthrough and its wake-up from the gate voltage.
-- The absolute maximum RF input with EN high is 0 dBm, with 23 mV of margin
-  on M1's gate at ss_cold with inductors of Q 15 (section 3).
+- The absolute maximum RF input with EN high is 0 dBm at the four corners
+  of section 5 with the tone raised in steps, with 23 mV of margin on M1's
+  gate at ss_cold with inductors of Q 15. At 1.32 V with slow or typical
+  transistors it does not hold: a 0 dBm tone that starts at full amplitude
+  takes VDS of M2 above 1.6 V, and at Q 15 so does the stepped tone at ss,
+  1.32 V, -40 C (section 3).
 - The bias's start-up is armed while EN is low. If the reference were to stop
   while EN stays high, it would start again only at the next rising EN.
 - The model's wake-up follows the start-up of the bias alone (the sense

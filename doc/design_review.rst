@@ -482,3 +482,28 @@ it now.
        on the extracted leaves with little to spare on the first; the gain
        step is not built yet.
      - rows s21_q8 and k_q15; gain_step listed in signoff/pending.
+
+7. Datasheet statements corrected after the release
+===================================================
+
+Runs at conditions inside the datasheet's operating range that no run of
+record covers (1.32 V with slow or typical transistors, and ground returns
+above 0.1 nH for S21), read from the finding's record and not repeated
+here, showed two datasheet statements broader than the circuit. Both are
+corrected in words.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DS1
+     - EN-high 0 dBm rating failed on M2's VDS at 1.32 V, slow or typical;
+       return limits from K alone let S21 at ss_hot fall below 11 dB.
+     - serious
+     - Narrowed in words (datasheet sections 2 to 4, 13).
+     - No run.

@@ -70,7 +70,7 @@ datasheet, `doc/datasheet.rst`, gives every corner.
 | Enable to settled current               | 408 ns               | at most 1000 ns     |
 | Supply power                            | 9.158 mW             | at most 14 mW       |
 | Supply current with EN low              | 0.018 uA             | at most 1 uA (project) |
-| Highest safe input, EN high, Q 10 and 15 | 0 dBm               | at least 0 dBm (project) |
+| Highest safe input, EN high, Q 10 and 15, stepped, four corners | 0 dBm | at least 0 dBm (project) |
 | Largest MOS pair, +10 dBm with EN low   | 1.372 V              | at most 1.6 V (project) |
 | Model S21 against transistors, 5.9 GHz  | 0.035 dB             | at most 0.5 dB      |
 
@@ -79,7 +79,10 @@ The worst corner is ss_hot for S21 (12.41 dB, 11.307 dB at Q 8) and NF
 30 fixed-seed mismatch samples at ss_hot meet the gain and noise rows, at
 Q 10 and at Q 8. The real-number model agrees with the transistors' S21 at
 5.9 GHz within 0.041 dB at every corner. The absolute maximum input is
-0 dBm with EN high and +10 dBm with EN low (datasheet, section 3).
+0 dBm with EN high at the four corners with the tone raised in steps, not
+at 1.32 V with slow or typical transistors, where a tone that starts at
+full amplitude takes M2's VDS above 1.6 V, and +10 dBm with EN low
+(datasheet, section 3).
 `signoff/pending` lists what is still unmet (among them the two stretch
 rows above, IIP3 against the plan's -5 dBm target, and CI's time: 2383 s
 against the 30 minutes aimed at), and CI prints it.
