@@ -1581,10 +1581,8 @@ signoff/pending lists what is still open, and CI prints it:
   parameter, its off-state feedthrough and its wake-up from the gate voltage.
 - The absolute maximum RF input with EN high is 0 dBm at the four corners
   of section 5 with the tone raised in steps, with 23 mV of margin on M1's
-  gate at ss_cold with inductors of Q 15. At 1.32 V with slow or typical
-  transistors it does not hold: a 0 dBm tone that starts at full amplitude
-  takes VDS of M2 above 1.6 V, and at Q 15 so does the stepped tone at ss,
-  1.32 V, -40 C (section 3).
+  gate at ss_cold with inductors of Q 15; at 1.32 V with slow or typical
+  transistors it does not hold (section 3).
 - The bias's start-up is armed while EN is low. If the reference were to stop
   while EN stays high, it would start again only at the next rising EN.
 - The model's wake-up follows the start-up of the bias alone (the sense

@@ -505,5 +505,5 @@ corrected in words.
      - EN-high 0 dBm rating failed on M2's VDS at 1.32 V, slow or typical;
        return limits from K alone let S21 at ss_hot fall below 11 dB.
      - serious
-     - Narrowed in words (datasheet sections 2 to 4, 13).
+     - Narrowed in words in the datasheet.
      - No run.
